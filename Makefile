@@ -1,0 +1,40 @@
+# seishuntmod
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CONFIGS := $(wildcard signoff/*.toml)
+CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup modulator test pytest signoff pending switch-ron crossings clean
+
+# Install the Python packages that the measurements import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+# Whole modulator on transistors at the typical corner
+modulator: setup
+	$(SIGNOFF) sim signoff/seishuntmod.toml modulator_dc --corner tt --out build/modulator
+
+# Everything that CI runs
+test: setup pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(CHECKED); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Switch on-resistance over each switch's voltage range at ss_cold
+switch-ron:
+	$(SIGNOFF) sim signoff/seishuntmod.toml switch_ron --corner ss_cold --out build/switch_ron
+
+clean:
+	rm -rf build

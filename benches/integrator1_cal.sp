@@ -1,0 +1,60 @@
+* First integrator in calibration, input shorted, shunt at 0, +30 mV and -30 mV
+.include ../circuits/integrator1.sp
+.include ../circuits/integrator2.sp
+
+* supply ramp through the source resistance
+vdd vsup 0 pwl(0 0 1u {vdd})
+rsup vsup vdd 1
+
+* bias and clocks
+xbias vdd 0 ib1 ib2 vcmi vcmo vcmc bias
+vclk clks 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clks clk 100
+xclk clk y yb p1 p1b p1d p1db p2 p2b p2d p2db latch dacp dacn ch chb vdd 0 clockgen
+
+* same alternating bit in every segment
+vy ys 0 pulse(0 {vdd} 127n 1n 1n 249n 500n)
+vyb ybs 0 pulse({vdd} 0 127n 1n 1n 249n 500n)
+ry ys y 1k
+ryb ybs yb 1k
+
+* shunt voltage: 0 in clocks 40 to 55, +30 mV in 56 to 71, -30 mV in 72 to 87
+vinp inps 0 pwl(0 0 13885n 0 13886n 15m 17885n 15m 17886n -15m)
+vinn inns 0 pwl(0 0 13885n 0 13886n -15m 17885n -15m 17886n 15m)
+rinp inps inp 100
+rinn inns inn 100
+
+* references and calibration held high
+vrefp vrefps 0 0.3
+vrefn vrefns 0 0
+rrefp vrefps vrefp 20
+rrefn vrefns vrefn 20
+vcal cals 0 pwl(0 0 1u {vdd})
+rcal cals cal 1k
+
+* first integrator with its next stages as load
+xint1 inp inn vrefp vrefn vcmi vcmo cal ib1 x1p x1n p1 p1b p1d p1db p2 p2b p2d p2db dacp dacn ch chb vdd 0 integrator1
+xint2 x1p x1n vcmi vcmo ib2 x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator2
+xsum inp inn x1p x1n x2p x2n vcmc cal sump sumn p1 p1b p2 p2b vdd 0 summer
+xcmp sump sumn latch yc ycb doutc vdd 0 comparator
+cdout doutc 0 25f
+
+* x1 in the hold phase at the start of clocks 40, 56, 72 and 88
+.tran 0.2n 22.2u
+.meas tran x1_40 find v(x1p,x1n) at=10.1u
+.meas tran x1_56 find v(x1p,x1n) at=14.1u
+.meas tran x1_72 find v(x1p,x1n) at=18.1u
+.meas tran x1_88 find v(x1p,x1n) at=22.1u
+.control
+save v(x1p) v(x1n)
+run
+let rate_zero = (x1_56 - x1_40) / 16
+let rate_plus = (x1_72 - x1_56) / 16
+let rate_minus = (x1_88 - x1_72) / 16
+let shift_plus = abs(rate_plus - rate_zero)
+let shift_minus = abs(rate_minus - rate_zero)
+let cal_drift_uv = rate_zero * 1e6
+let cal_shift_uv = 1e6 * (shift_plus gt shift_minus) * shift_plus + 1e6 * (shift_plus le shift_minus) * shift_minus
+print cal_drift_uv cal_shift_uv
+.endc
+.end

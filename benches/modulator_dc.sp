@@ -1,0 +1,43 @@
+* Whole modulator at +15 mV from a supply ramp
+.include ../circuits/modulator.sp
+
+* supply ramp through the source resistance
+vdd vsup 0 pwl(0 0 1u {vdd})
+rsup vsup vdda 1
+
+* clock from the bench, 4 MHz, 1 ns edges
+vclk clks 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clks clk 100
+
+* shunt input, +15 mV differential around ground
+vinp inps 0 7.5m
+vinn inns 0 -7.5m
+rinp inps inp 100
+rinn inns inn 100
+
+* references, excluded from the supply current
+vrefp vrefps 0 0.3
+vrefn vrefns 0 0
+rrefp vrefps vrefp 20
+rrefn vrefns vrefn 20
+vcal cals 0 0
+rcal cals cal 1k
+
+xdut vdda 0 inp inn vrefp vrefn clk cal dout modulator
+
+* logic input on DOUT
+xldp dl dout vdda vdda sg13_lv_pmos w=0.84u l=0.13u
+xldn dl dout 0 0 sg13_lv_nmos w=0.42u l=0.13u
+cdoutw dout 0 20f
+cdl dl 0 2f
+
+.tran 0.5n 80.01u
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(clk) v(dout) i(vdd)
+run
+wrdata modulator_dc.txt v(clk) v(dout) i(vdd)
+.endc
+.end

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of the modulator was reviewed against its specification before any
+design work, by reading and hand calculation, with one single-device ``.noise``
+run for the first finding. A second review of the plan added two cases
+(C1 and C2). The table keeps each failing case, its severity, the fix and the
+test or run that covers it. Where the covering part is not built yet, the
+item stands in ``signoff/pending`` and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - An unchopped PMOS input pair (W = 240 µm, L = 0.5 µm, tt) gives about
+       5.3 µV of flicker noise in 150 Hz to 5 kHz against a 2.7 µV total, and
+       the area that would cut it to 1 µV drops the feedback factor below 0.3.
+     - blocking
+     - ota1 is chopped at fs/2 (see C1 for where the switches sit).
+     - ``benches/ota1_noise.sp`` (an unchopped ``.noise`` estimate, no row);
+       the ``sndr`` row on the model and one model run without chopping, both
+       pending until the model exists.
+   * - 2
+     - Settling had no margin at ss_cold once the DAC step through C_I1, the
+       top-plate switch, the P2D delay and two-pole settling were counted.
+     - blocking
+     - τ ≤ 16 ns at ss_cold measured from P2D, phase-margin target 75°,
+       weak-inversion bias core, gm1 ≥ 1.3 mS at tt, R_on·C_S1 ≤ 1 ns.
+     - ``integrator1_settling`` on ``benches/integrator1_step.sp`` at every
+       corner; the crossings outside CI are pending.
+   * - 3
+     - A loop bench that returns βA reads 56.4 dB for a 63 dB OTA, and with no
+       DC path at the virtual grounds and the CMFB node the operating point is
+       singular or parks the outputs at a rail.
+     - serious
+     - gain_db is the OTA's own gain at its pins, margins come from the loop
+       gain, bench-only DC paths above 1 TΩ and a common-mode servo, and the
+       deck prints nothing unless the output common mode is within 10 mV of
+       VCMO.
+     - ``ota1_loop`` and ``ota2_loop`` rows, with the decks' own common-mode
+       check.
+   * - 4
+     - In the hold phase β rises to 0.93 and the load falls to 2.7 pF, so 60°
+       in the integrating phase leaves about 29°.
+     - serious
+     - Hold-phase margin held at ≥ 45°, designed for ≥ 55°.
+     - ``ota1_hold_phase_margin`` and ``ota2_hold_phase_margin``.
+   * - 5
+     - A floating bottom-plate short gives the OTA input common mode no DC
+       path, so after a supply ramp it sits near 0.57 V and the tail is in
+       triode during the density window.
+     - serious
+     - The P2 short of C_S1 is tied to VSS and that of C_S2 to VCMO.
+     - ``modulator_dc`` from a supply ramp at every corner; the crossing run
+       at an input common mode of −0.1 V and 0.1 V is pending.
+   * - 6
+     - At ss_cold a minimum-length switch has about 0.6 V of threshold against
+       0.54 V of drive at mid-rail, and a 0.6 V DAC midpoint was worse.
+     - serious
+     - Transmission gates of L ≥ 1 µm for 0.4 V to 0.8 V, references at
+       VREFP = 0.3 V and VREFN = 0 V with NMOS DAC switches.
+     - ``make switch-ron`` (on-resistance sweep at ss_cold, recorded in the
+       design notes); ``density_15mv`` at ss_cold.
+   * - 7
+     - SNDR at ff_hot taken with typical capacitors; with bcs capacitors and
+       the (C_S1 + C_D1)/C_S1 referral the margin fell to 0 to 0.5 dB.
+     - serious
+     - C_S1 = C_I1 = 13.2 pF, budget restated at ff_hot (75.0 dB), distortion
+       below −85 dBc.
+     - ``sndr`` row at every corner with the OTA noise from ``.noise``,
+       pending until the model exists.
+   * - 8
+     - The DAC step alone kicks 12.4 mV a side, and \|u − y\| = 2 FS kicks
+       25 mV, which cuts off the output branches for a few ns. A bench with
+       the bit alternating at zero input never shows it.
+     - minor
+     - The settling bench adds −FS input against +FS, and the model takes a
+       slew limit.
+     - ``integrator1_settling``, both cases of ``benches/integrator1_step.sp``.
+   * - 9
+     - The DAC level equals FS, so +30 mV with +0.5 mV of offset overloads the
+       loop and the window count pins.
+     - minor
+     - The datasheet states the linear range and the overload recovery.
+     - Model DC sweep and overload-recovery run, pending until the model
+       exists.
+   * - 10
+     - The agreement limit of 0.01 is 2.56 counts in 256, while random start
+       states alone spread the count by 2.
+     - minor
+     - The model starts from the transistor run's x1 and x2 at clock 64.
+     - ``model_agreement``, pending until the model exists.
+   * - 11
+     - At 85 °C, with 20 mV across the shunt in calibration, the open INP
+       switch leaks about 16 µV into the offset word.
+     - minor
+     - The INP switch is a T-switch whose middle node is tied to INN while CAL
+       is high.
+     - ``cal_input_short`` on ``benches/integrator1_cal.sp`` at every corner
+       (see C2).
+   * - 12
+     - A 10 × 10 array cannot hold 82 units and a dummy ring.
+     - minor
+     - 12 × 12 array, 84 units used, full dummy ring.
+     - LVS of switchcap1 and the layout plot, pending until the layout exists.
+   * - 13
+     - Model runs take 1 to 2 minutes each, and the whole CI run 130 to 215
+       CPU minutes.
+     - minor
+     - The model is built once before sign-off, and the fault that moves a
+       model figure names the SNDR row.
+     - CI duration recorded in the README; model pending.
+   * - C1
+     - Choppers at the gates and at the folding nodes leave the PMOS output
+       sources (and the NMOS sinks, if the switches sit in the pair's drains)
+       unchopped. Two 10 µm² sources add about 2.1 µV against 0.3 µV
+       budgeted, which takes the ff_hot SNDR from 75.0 dB to 72.9 dB, and a
+       model that chops all of ota1's flicker noise hides it.
+     - serious
+     - The second chopper sits between each folding node and its NMOS
+       cascode, so the pair and the sink are chopped together, and a third
+       sits between each PMOS source and its cascode. The model must chop
+       only the ``.noise`` contributions of devices inside the choppers and
+       add the rest at baseband.
+     - ``benches/ota1_noise.sp`` (estimate); the model rule is pending with
+       the model.
+   * - C2
+     - No transistor bench runs with CAL high. An INP switch not gated off by
+       CAL would sample about 7.5 mV at +15 mV on the shunt, store a word of
+       about 4,096 counts and read every window 7.5 mV low, while every other
+       row passes.
+     - serious
+     - The INP half of the T-switch closes only on P1D and NOT CAL.
+     - ``cal_input_short`` (``benches/integrator1_cal.sp``, every corner):
+       the drift of x1 per clock in calibration must move by at most 6 µV
+       when the shunt goes from 0 to ±30 mV.
