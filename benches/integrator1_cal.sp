@@ -2,9 +2,10 @@
 .include ../circuits/integrator1.sp
 .include ../circuits/integrator2.sp
 
-* supply ramp through the source resistance
+* supply ramp through the source resistance, with the package decoupling
 vdd vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdd 1
+csup vdd 0 100p
 
 * bias and clocks
 xbias vdd 0 ib1 ib2 vcmi vcmo vcmc bias
@@ -41,10 +42,10 @@ cdout doutc 0 25f
 
 * x1 in the hold phase at the start of clocks 40, 56, 72 and 88
 .tran 0.2n 22.2u
-.meas tran x1_40 find v(x1p,x1n) at=10.1u
-.meas tran x1_56 find v(x1p,x1n) at=14.1u
-.meas tran x1_72 find v(x1p,x1n) at=18.1u
-.meas tran x1_88 find v(x1p,x1n) at=22.1u
+.meas tran x1_40 find par('v(x1p)-v(x1n)') at=10.1u
+.meas tran x1_56 find par('v(x1p)-v(x1n)') at=14.1u
+.meas tran x1_72 find par('v(x1p)-v(x1n)') at=18.1u
+.meas tran x1_88 find par('v(x1p)-v(x1n)') at=22.1u
 .control
 save v(x1p) v(x1n)
 run

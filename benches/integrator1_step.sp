@@ -2,9 +2,10 @@
 .include ../circuits/integrator1.sp
 .include ../circuits/integrator2.sp
 
-* supply ramp through the source resistance
+* supply ramp through the source resistance, with the package decoupling
 vdd vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdd 1
+csup vdd 0 100p
 
 * bias and clocks
 xbias vdd 0 ib1 ib2 vcmi vcmo vcmc bias

@@ -1,9 +1,10 @@
 * Whole modulator at +15 mV from a supply ramp
 .include ../circuits/modulator.sp
 
-* supply ramp through the source resistance
+* supply ramp through the source resistance, with the package decoupling
 vdd vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdda 1
+csup vdda 0 100p
 
 * clock from the bench, 4 MHz, 1 ns edges
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
@@ -31,7 +32,7 @@ xldn dl dout 0 0 sg13_lv_nmos w=0.42u l=0.13u
 cdoutw dout 0 20f
 cdl dl 0 2f
 
-.tran 0.5n 80.01u
+.tran 0.2n 80.01u
 .control
 set wr_singlescale
 set wr_vecnames

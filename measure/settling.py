@@ -26,22 +26,28 @@ def seconds(text):
 
 
 def phases(time, p2d, p2, vdd, start, stop):
-    """(P2D rising, P2 falling) of every integrating phase that lies wholly in [start, stop]."""
+    """(P2 rising, P2D rising, P2 falling) of every integrating phase that lies wholly in [start, stop]."""
     rises = crossings(time, p2d, vdd / 2, rising=True)
+    opens = crossings(time, p2, vdd / 2, rising=True)
     falls = crossings(time, p2, vdd / 2, rising=False)
     found = []
     for rise in rises[(rises >= start) & (rises < stop)]:
+        earlier = opens[opens < rise]
         later = falls[falls > rise]
-        if len(later) and later[0] <= stop:
-            found.append((float(rise), float(later[0])))
+        if len(earlier) and earlier[-1] >= start and len(later) and later[0] <= stop:
+            found.append((float(earlier[-1]), float(rise), float(later[0])))
     if not found:
         raise WaveformError(f"no integrating phase between {start * 1e9:.0f} ns and {stop * 1e9:.0f} ns")
     return found
 
 
-def settle_time(time, signal, begin, end, tolerance):
-    """Time from begin to the last exit from the band of +-tolerance times the step around the final value."""
-    initial = value_at(time, signal, begin)
+def settle_time(time, signal, held, begin, end, tolerance):
+    """Time from begin to the last exit from the band of +-tolerance times the step around the final value.
+
+    The step is counted from the value held before P2 rises, because the DAC edge at begin also kicks the
+    output through C_I1.
+    """
+    initial = value_at(time, signal, held - GUARD)
     final = value_at(time, signal, end - GUARD)
     step = final - initial
     band = tolerance * abs(step)
@@ -60,8 +66,8 @@ def settle_time(time, signal, begin, end, tolerance):
 
 def worst_case(time, signal, p2d, p2, vdd, start, stop, tolerance, least_step):
     worst = None
-    for begin, end in phases(time, p2d, p2, vdd, start, stop):
-        settle, step = settle_time(time, signal, begin, end, tolerance)
+    for held, begin, end in phases(time, p2d, p2, vdd, start, stop):
+        settle, step = settle_time(time, signal, held, begin, end, tolerance)
         if abs(step) < least_step:
             raise WaveformError(f"the step at {begin * 1e9:.1f} ns is {step * 1e3:.3f} mV, below {least_step * 1e3:.1f} mV: the integrator did not integrate")
         if worst is None or settle > worst[0]:

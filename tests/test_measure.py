@@ -152,16 +152,16 @@ def integrating_phases(taus, steps, step=0.05e-9):
 def test_single_pole_settling_time():
     tau = 10e-9
     time, p2d, p2, x1 = integrating_phases([tau], [30e-3])
-    begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
-    settle, step = settling.settle_time(time, x1, begin, end, 0.005)
+    held, begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
+    settle, step = settling.settle_time(time, x1, held, begin, end, 0.005)
     assert step == pytest.approx(30e-3, rel=1e-3)
     assert settle == pytest.approx(tau * np.log(200), rel=0.02)
 
 
 def test_negative_step_settles_alike():
     time, p2d, p2, x1 = integrating_phases([10e-9], [-30e-3])
-    begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
-    settle, step = settling.settle_time(time, x1, begin, end, 0.005)
+    held, begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
+    settle, step = settling.settle_time(time, x1, held, begin, end, 0.005)
     assert step < 0
     assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
 
@@ -176,8 +176,20 @@ def test_worst_phase_in_either_order():
 def test_timing_from_the_wrong_edge_would_show():
     """Measured from P2D rising, not from P2 rising 3 ns earlier."""
     time, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
-    begin, _ = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
+    held, begin, _ = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
     assert begin == pytest.approx(130e-9, abs=0.1e-9)
+    assert held == pytest.approx(127e-9, abs=0.1e-9)
+
+
+def test_kick_through_the_integrating_capacitor_leaves_the_step_alone():
+    """A jump at the DAC edge counts towards the settling time, never towards the step."""
+    time, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
+    kick = (time >= 130e-9) & (time < 250e-9)
+    x1 = x1 + kick * 26e-3 * np.exp(-(time - 130e-9) / 10e-9)
+    held, begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
+    settle, step = settling.settle_time(time, x1, held, begin, end, 0.005)
+    assert step == pytest.approx(30e-3, rel=1e-3)
+    assert settle == pytest.approx(10e-9 * np.log(4e-3 / 150e-6), rel=0.02)
 
 
 def test_no_step_fails():

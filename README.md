@@ -1,0 +1,69 @@
+# seishuntmod
+
+seishuntmod is a second-order, single-bit, switched-capacitor delta-sigma modulator with a cascade of integrators and feedforward (CIFF), on IHP SG13G2 sg13_lv devices. It digitises the voltage across a low-side battery shunt, ±30 mV differential full scale with its common mode near ground, in a 5 kHz band, for the fuel gauge of a wearable medical patch. It samples at 4 MHz (oversampling ratio 400) from a 1.08 V to 1.32 V supply, from −20 °C to 85 °C. The clock and the references (VREFP = 0.3 V, VREFN = 0 V) come from outside. The first OTA is chopped at fs/2, and a SystemVerilog block is planned to calibrate the remaining offset from the bitstream.
+
+The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c1 : c2 = 1 : 2 : 1, so the integrators carry only shaped quantisation noise.
+
+```
+            VREFP VREFN                           VCMC
+               |   |                                |
+  INP ---+--[switchcap1 + ota1]--x1--[switchcap2 + ota2]--x2
+  INN ---|      (integrator1)    |     (integrator2)      |
+         |                       |                        |
+         +------ b0 ------------[summer: b0 u + c1 x1 + c2 x2]--[comparator]--+-- DOUT
+                                                                              |
+  CLK --[clockgen]-- P1 P2 P1D P2D LATCH CH, DAC gates from Y ----------------+
+  bias: beta multiplier, IB1, IB2, VCMI, VCMO, VCMC
+```
+
+Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file. `integrator1.sp`, `integrator2.sp` and `modulator.sp` only wire the leaves.
+
+| Block | File | Function |
+|---|---|---|
+| bias | circuits/bias.sp | weak-inversion beta multiplier with start-up, IB1 = 5 µA, IB2 = 1 µA, rppd divider for VCMI, VCMO, VCMC |
+| ota1 | circuits/ota1.sp | chopped, fully differential PMOS-input folded cascode with switched-capacitor CMFB |
+| switchcap1 | circuits/switchcap1.sp | C_S1 = C_I1 = 13.2 pF, C_D1 = 1.32 pF, input T-switches with the calibration short |
+| ota2 | circuits/ota2.sp | plain folded cascode with switched-capacitor CMFB |
+| switchcap2 | circuits/switchcap2.sp | C_S2 = C_I2 = 0.5 pF and switches |
+| summer | circuits/summer.sp | passive summer, 250 : 500 : 250 fF, reset to VCMC |
+| comparator | circuits/comparator.sp | NMOS-input StrongARM, NAND SR latch, DOUT buffer |
+| clockgen | circuits/clockgen.sp | non-overlapping and delayed phases, LATCH, DAC gates, chopper divider |
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| INP, INN | input | ±30 mV differential, common mode −0.1 V to 0.1 V |
+| VREFP, VREFN | input | 0.3 V and 0 V, from the bench |
+| CLK | input | 4 MHz, 50 % duty |
+| CAL | input | high while the offset is calibrated (both sides of C_S1 and C_U sample INN) |
+| DOUT | output | bitstream, changes after CLK falls, read on the next CLK rising edge |
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the sign-off command `signoff`, which this project uses as its only sign-off: it runs the testbenches at the corners and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`). You also need ngspice with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and make. The Python packages (numpy, scipy, pytest) are installed by the commands themselves.
+
+Run the whole modulator on transistors at the typical corner, which prints the ones density at +15 mV and the supply current:
+
+    make modulator
+
+Run the tests, which are what CI runs (pytest, `signoff run` on every configuration in `signoff/`, and the list of open items):
+
+    make test
+
+`make switch-ron` sweeps the on-resistance of every switch over its voltage range at ss_cold (outside CI).
+
+## Layout of the project
+
+| Folder | Holds |
+|---|---|
+| circuits/ | one block a file, hand-written SPICE |
+| benches/ | plain ngspice decks |
+| measure/ | Python measurements of waveforms (settling, ones density, supply current), with tests in tests/ |
+| signoff/ | the sign-off configuration, the copied specification limits, and the open items |
+| doc/ | design review and design notes |
