@@ -19,9 +19,9 @@ vyb ybs 0 pulse({vdd} 0 127n 1n 1n 249n 500n)
 ry ys y 1k
 ryb ybs yb 1k
 
-* shunt voltage: 0 in clocks 40 to 55, +30 mV in 56 to 71, -30 mV in 72 to 87
-vinp inps 0 pwl(0 0 13885n 0 13886n 15m 17885n 15m 17886n -15m)
-vinn inns 0 pwl(0 0 13885n 0 13886n -15m 17885n -15m 17886n 15m)
+* shunt voltage: 0 in clocks 32 to 47, +30 mV in 48 to 63, -30 mV in 64 to 79
+vinp inps 0 pwl(0 0 11885n 0 11886n 15m 15885n 15m 15886n -15m)
+vinn inns 0 pwl(0 0 11885n 0 11886n -15m 15885n -15m 15886n 15m)
 rinp inps inp 100
 rinn inns inn 100
 
@@ -40,18 +40,22 @@ xsum inp inn x1p x1n x2p x2n vcmc cal sump sumn p1 p1b p2 p2b vdd 0 summer
 xcmp sump sumn latch yc ycb doutc vdd 0 comparator
 cdout doutc 0 25f
 
-* x1 in the hold phase at the start of clocks 40, 56, 72 and 88
-.tran 0.2n 22.2u
-.meas tran x1_40 find par('v(x1p)-v(x1n)') at=10.1u
-.meas tran x1_56 find par('v(x1p)-v(x1n)') at=14.1u
-.meas tran x1_72 find par('v(x1p)-v(x1n)') at=18.1u
-.meas tran x1_88 find par('v(x1p)-v(x1n)') at=22.1u
+* x1 in the hold phase at the start of clocks 32, 48, 64 and 80
+.tran 0.2n 20.2u
 .control
 save v(x1p) v(x1n)
 run
-let rate_zero = (x1_56 - x1_40) / 16
-let rate_plus = (x1_72 - x1_56) / 16
-let rate_minus = (x1_88 - x1_72) / 16
+meas tran p32 find v(x1p) at=8.1u
+meas tran n32 find v(x1n) at=8.1u
+meas tran p48 find v(x1p) at=12.1u
+meas tran n48 find v(x1n) at=12.1u
+meas tran p64 find v(x1p) at=16.1u
+meas tran n64 find v(x1n) at=16.1u
+meas tran p80 find v(x1p) at=20.1u
+meas tran n80 find v(x1n) at=20.1u
+let rate_zero = ((p48 - n48) - (p32 - n32)) / 16
+let rate_plus = ((p64 - n64) - (p48 - n48)) / 16
+let rate_minus = ((p80 - n80) - (p64 - n64)) / 16
 let shift_plus = abs(rate_plus - rate_zero)
 let shift_minus = abs(rate_minus - rate_zero)
 let cal_drift_uv = rate_zero * 1e6

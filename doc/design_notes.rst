@@ -120,3 +120,102 @@ Step counted from the DAC edge
    26 mV. It reported steps of 71 mV for a 30 mV integration. The step is now
    counted from the value held before P2 rises, and the settling time is
    still counted from P2D rising.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest testbench of each block with a bench of
+its own (bias, ota1, ota2, comparator, clock generator, and switchcap1 inside
+the first integrator) at ss_cold and at three crossings that the
+specification's ranges allow: slow and cold with fast passives
+(``ss_cold_bcs``), fast and hot at 1.08 V (``ff_hot_lowv``), and fast and hot
+with slow passives (``ff_hot_wcs``). The corners are defined in
+``benches/crossings.toml``. No block stopped working and no row was missed on
+the schematics. The worst figures were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - First integrator settling
+     - 87.6 ns
+     - ss_cold (82.3 ns at ff_hot_wcs)
+   * - ota1 DC gain
+     - 65.9 dB
+     - ff_hot_lowv
+   * - ota1 hold-phase margin
+     - 58.6°
+     - ss_cold_bcs
+   * - ota2 phase margin
+     - 83.0°
+     - ff_hot_lowv
+   * - Bias start-up
+     - 0.71 µs
+     - ss_cold, 1 µs ramp
+   * - Comparator decision at ±1 mV
+     - 1.39 ns
+     - ss_cold
+   * - Clock non-overlap
+     - 4.09 ns
+     - ff_hot_lowv
+
+The summer and switchcap2 have no testbench of their own, so at the
+crossings they ran only as loads inside the first integrator's testbench.
+
+Switch on-resistance
+--------------------
+
+``make switch-ron`` sweeps each switch size of the design over its voltage
+range at ss_cold, with its gate fully on. The recorded worst values are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Range
+     - Worst R_on
+   * - switchcap1 input half, NMOS 16 µm
+     - −0.12 V to 0.12 V
+     - 58 Ω
+   * - switchcap1 bottom plate to VSS, NMOS 24 µm
+     - 0 V
+     - 30 Ω
+   * - switchcap1 top plate to the OTA input, NMOS 80 µm
+     - 0.14 V to 0.34 V
+     - 32 Ω
+   * - switchcap1 top plate to VCMI and DAC, NMOS 10 µm
+     - 0 V to 0.3 V
+     - 215 Ω
+   * - ota1 input chopper, NMOS 10 µm
+     - 0.14 V to 0.34 V
+     - 280 Ω
+   * - ota1 folding-node chopper, NMOS 5 µm
+     - 0.1 V to 0.3 V
+     - 429 Ω
+   * - ota1 source chopper, PMOS 10 µm
+     - VDD − 0.3 V to VDD − 0.1 V
+     - 715 Ω
+   * - CMFB gate, 1 µm / 2 µm, L 1 µm
+     - 0.4 V to 0.8 V
+     - 22.2 kΩ
+   * - switchcap2 sampling gate, 5 µm, L 1 µm
+     - 0.4 V to 0.8 V
+     - 7.2 kΩ
+   * - switchcap2 P2 short, 10 µm, L 1 µm
+     - 0.4 V to 0.8 V
+     - 3.6 kΩ
+   * - summer x1 gate, 2 µm, L 1 µm
+     - 0.4 V to 0.8 V
+     - 18.7 kΩ
+   * - summer x2 gate, 1 µm, L 1 µm
+     - 0.4 V to 0.8 V
+     - 37.1 kΩ
+   * - summer reset, PMOS 1 µm
+     - VDD − 0.4 V to VDD − 0.28 V
+     - 16.4 kΩ
+
+Every time constant with its capacitor stays below 20 ns against about
+115 ns of phase, and the switches in the settling path of the first
+integrator (top plate, bottom plate to VSS) add 0.8 ns with C_S1.
