@@ -7,10 +7,11 @@ vdd vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdd 1
 csup vdd 0 100p
 
-* bias and clocks
+* bias and clocks, the clock through its source resistance and pad capacitance
 xbias vdd 0 ib1 ib2 vcmi vcmo vcmc bias
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 rclk clks clk 100
+cclk clk 0 0.5p
 xclk clk y yb p1 p1b p1d p1db p2 p2b p2d p2db latch dacp dacn ch chb vdd 0 clockgen
 
 * same alternating bit in every segment

@@ -6,9 +6,10 @@ vdd vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdda 1
 csup vdda 0 100p
 
-* clock from the bench, 4 MHz, 1 ns edges
+* clock from the bench, 4 MHz, 1 ns edges, with the pad and wire capacitance
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 rclk clks clk 100
+cclk clk 0 0.5p
 
 * shunt input, +15 mV differential around ground
 vinp inps 0 7.5m

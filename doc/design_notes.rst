@@ -219,3 +219,42 @@ range at ss_cold, with its gate fully on. The recorded worst values are:
 Every time constant with its capacitor stays below 20 ns against about
 115 ns of phase, and the switches in the settling path of the first
 integrator (top plate, bottom plate to VSS) add 0.8 ns with C_S1.
+
+Calibration with the shunt loaded
+---------------------------------
+
+Offset word moves with the shunt voltage
+   ``benches/integrator1_cal.sp`` holds CAL high, forces the same
+   alternating bit, and compares the drift of x1 per clock over 16 clocks
+   with the shunt at 0, +30 mV and −30 mV (applied as ±15 mV on each input
+   around ground). The drift moved by 7.6 µV to 8.9 µV per clock over the
+   three corners, against the project's own limit of 6 µV
+   (``cal_input_short``, schematic). Two diagnostic runs at tt located the
+   cause. With the INP pin of switchcap1 tied to INN, the shift stayed at
+   7.6 µV, and with the summer's INP tied to INN it also stayed at 7.6 µV.
+   So the T-switch works, and INP does not leak into the offset word. The
+   shift comes from the common mode of the sampled input, which in
+   calibration is INN rather than the mid-point of INP and INN. The chopped
+   first integrator has a residual offset of about 10 µV at tt that moves
+   by about 0.5 µV per mV of input common mode. This is open and stands in
+   ``signoff/pending``. With INN tied to the ground side of the shunt, as a
+   low-side shunt is normally connected, the calibration common mode does
+   not move with the current.
+
+Testbenches
+-----------
+
+Time step too small on the supply node
+   Transient runs of the integrator and of the whole modulator stopped with
+   'timestep too small' on the supply node at clock edges, at ff_hot and at
+   tt, whenever the largest time step was above 0.2 ns or the relative
+   tolerance was looser than 1e-4. The bench clock then drove the clock
+   generator's 3 fF input through 100 Ω. The transient benches now give the
+   supply 100 pF of package decoupling and the clock pin 0.5 pF of pad and
+   wire capacitance, and they keep a 0.2 ns step limit.
+
+Measure results not visible to the control section
+   Results of ``.meas`` lines in the netlist were printed but could not be
+   used in ``let`` expressions of the control section, and ``v(a,b)`` was
+   not accepted by ``.meas``. The calibration testbench measures each node
+   with ``meas`` inside the control section.

@@ -139,4 +139,7 @@ item stands in ``signoff/pending`` and the table says so.
      - The INP half of the T-switch closes only on P1D and NOT CAL.
      - ``cal_input_short`` (``benches/integrator1_cal.sp``, every corner):
        the drift of x1 per clock in calibration must move by at most 6 µV
-       when the shunt goes from 0 to ±30 mV.
+       when the shunt goes from 0 to ±30 mV. The row is missed by 1.6 µV to
+       2.9 µV. The T-switch holds, and the shift comes from the common mode
+       of the calibration sample (see the design notes), so the row stands
+       in ``signoff/pending``.
