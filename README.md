@@ -1,6 +1,6 @@
 # seishuntmod
 
-seishuntmod is a second-order, single-bit, switched-capacitor delta-sigma modulator with a cascade of integrators and feedforward (CIFF), on IHP SG13G2 sg13_lv devices. It digitises the voltage across a low-side battery shunt, ±30 mV differential full scale with its common mode near ground, in a 5 kHz band, for the fuel gauge of a wearable medical patch. It samples at 4 MHz (oversampling ratio 400) from a 1.08 V to 1.32 V supply, from −20 °C to 85 °C. The clock and the references (VREFP = 0.3 V, VREFN = 0 V) come from outside. The first OTA is chopped at fs/2, with its input pair, its NMOS sinks and its PMOS sources inside the choppers. A SystemVerilog block that calibrates the remaining offset from the bitstream, the real-number model, the layout of the first integrator and the datasheet are not built yet; they stand in `signoff/pending`.
+seishuntmod is a second-order, single-bit, switched-capacitor delta-sigma modulator with a cascade of integrators and feedforward (CIFF), on IHP SG13G2 sg13_lv devices. It digitises the voltage across a low-side battery shunt, ±30 mV differential full scale with its common mode near ground, in a 5 kHz band, for the fuel gauge of a wearable medical patch. It samples at 4 MHz (oversampling ratio 400) from a 1.08 V to 1.32 V supply, from −20 °C to 85 °C. The clock and the references (VREFP = 0.3 V, VREFN = 0 V) come from outside. The first OTA is chopped at fs/2, with its input pair, its NMOS sinks and its PMOS sources inside the choppers. A SystemVerilog block that calibrates the remaining offset from the bitstream, the real-number model, the layout of the first integrator and the datasheet are not built yet, and they stand in `signoff/pending`.
 
 The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c1 : c2 = 1 : 2 : 1, so the integrators carry only shaped quantisation noise.
 
@@ -42,13 +42,44 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics (kit models, estimated wire loads and MIM bottom-plate capacitance), simulated by `signoff run signoff/seishuntmod.toml` at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). Nothing has been drawn or extracted yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| ota1 DC gain (ota1_loop) | ≥ 60 dB | 79.6 | 81.1 | 77.3 | met |
+| ota1 phase margin, integrating phase | ≥ 60° | 86.3 | 86.7 | 85.7 | met |
+| ota1 phase margin, hold phase | ≥ 45° | 61.4 | 62.1 | 59.6 | met |
+| ota1 common-mode loop margin | ≥ 45° | 88.5 | 87.1 | 88.9 | met |
+| First integrator settling to 0.5 % (integrator1_step) | ≤ 100 ns | 71.6 | 87.6 | 57.0 | met |
+| ota2 phase margin, integrating phase (ota2_loop) | ≥ 60° | 84.0 | 84.7 | 82.9 | met |
+| ota2 phase margin, hold phase | ≥ 45° | 81.8 | 83.4 | 80.0 | met |
+| ota2 common-mode loop margin | ≥ 45° | 83.6 | 82.2 | 84.3 | met |
+| Bias start-up, 1 µs ramp (bias_startup) | ≤ 10 µs | 0.64 | 0.71 | 0.39 | met |
+| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.754 | 0.750 | no figure | met at tt and ss_cold, pending at ff_hot |
+| Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 195.0 | | | met |
+| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 7.64 | 8.88 | 8.24 | missed, pending |
+| SNDR, calibrated offset, model agreement | | | | | pending: model not built |
+| Logic testbench, reset test, flow slack and violations | | | | | pending: logic not built |
+
+The start-up time with the 100 µs ramp is 0 at every corner, because the bias is already up when the supply crosses 1.08 V. At +15 mV the density is 193 ones in 256 at tt and 192 at ss_cold. At ff_hot the transient of the whole modulator stops with 'timestep too small' at a clock edge 41 µs into the run, so that corner has no figure yet. The DAC step that integrator1_step measures at zero input is 29.99 mV at tt, 29.97 mV at ss_cold and 29.54 mV at ff_hot, against 30 mV nominal.
+
+The supply current split below comes from each block's own testbench at tt, so it adds up to a little more than the whole modulator's 195.0 µA (the clock generator's testbench drives estimated switch-gate loads).
+
+| Block | µA at tt | Testbench |
+|---|---|---|
+| ota1 | 161.7 | ota1_loop |
+| ota2 | 20.5 | ota2_loop |
+| clock generator with its estimated loads | 16.9 | clockgen_phases |
+| bias with the rppd divider | 5.1 | bias_startup |
+| comparator | 0.3 | comparator_decision |
+
+One CI run took CI_MINUTES minutes on 8 cores, almost all of it in the three runs of modulator_dc, which run side by side.
 
 ## Getting started
 
 You need the sign-off command `signoff`, which this project uses as its only sign-off: it runs the testbenches at the corners and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`). You also need ngspice with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and make. The Python packages (numpy, scipy, pytest) are installed by the commands themselves.
 
-Run the whole modulator on transistors at the typical corner, which prints the ones density at +15 mV and the supply current:
+Run the whole modulator on transistors at the typical corner, which prints the ones density at +15 mV and the supply current (320 clocks of transient, about 40 minutes on one core):
 
     make modulator
 
