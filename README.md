@@ -73,7 +73,7 @@ The supply current split below comes from each block's own testbench at tt, so i
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-One CI run took CI_MINUTES minutes on 8 cores, almost all of it in the three runs of modulator_dc, which run side by side.
+The sign-off part of one CI run took 45 minutes (2,708 s) on 8 cores, with other simulations sharing the machine, almost all of it in the three runs of modulator_dc, which run side by side. The whole run is expected to take about 50 minutes, against the 30 minutes aimed at.
 
 ## Getting started
 
@@ -87,7 +87,7 @@ Run the tests, which are what CI runs (pytest, `signoff run` on every configurat
 
     make test
 
-`make switch-ron` sweeps the on-resistance of every switch over its voltage range at ss_cold (outside CI).
+`make switch-ron` sweeps the on-resistance of every switch over its voltage range at ss_cold, and `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges defined in `benches/crossings.toml`. Both run outside CI, and their recorded results are in `doc/design_notes.rst`.
 
 ## Layout of the project
 
