@@ -33,7 +33,7 @@ item stands in ``signoff/pending`` and the table says so.
      - τ ≤ 16 ns at ss_cold measured from P2D, phase-margin target 75°,
        weak-inversion bias core, gm1 ≥ 1.3 mS at tt, R_on·C_S1 ≤ 1 ns.
      - ``integrator1_settling`` on ``benches/integrator1_step.sp`` at every
-       corner; the crossings outside CI are pending.
+       corner; ``make crossings`` outside CI, recorded in the design notes.
    * - 3
      - A loop bench that returns βA reads 56.4 dB for a 63 dB OTA, and with no
        DC path at the virtual grounds and the CMFB node the operating point is
@@ -57,8 +57,9 @@ item stands in ``signoff/pending`` and the table says so.
        triode during the density window.
      - serious
      - The P2 short of C_S1 is tied to VSS and that of C_S2 to VCMO.
-     - ``modulator_dc`` from a supply ramp at every corner; the crossing run
-       at an input common mode of −0.1 V and 0.1 V is pending.
+     - ``modulator_dc`` from a supply ramp at every corner (the ff_hot run is
+       pending, see the design notes); the run at an input common mode of
+       −0.1 V and 0.1 V is pending.
    * - 6
      - At ss_cold a minimum-length switch has about 0.6 V of threshold against
        0.54 V of drive at mid-rail, and a 0.6 V DAC midpoint was worse.
@@ -102,8 +103,9 @@ item stands in ``signoff/pending`` and the table says so.
      - minor
      - The INP switch is a T-switch whose middle node is tied to INN while CAL
        is high.
-     - ``cal_input_short`` on ``benches/integrator1_cal.sp`` at every corner
-       (see C2).
+     - ``cal_input_short`` on ``benches/integrator1_cal.sp`` at every corner,
+       with the input common mode at 0 (see C2); the run at −0.1 V of common
+       mode is pending.
    * - 12
      - A 10 × 10 array cannot hold 82 units and a dummy ring.
      - minor
