@@ -16,30 +16,6 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
   bias: beta multiplier, IB1, IB2, VCMI, VCMO, VCMC
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file. `integrator1.sp`, `integrator2.sp` and `modulator.sp` only wire the leaves.
-
-| Block | File | Function |
-|---|---|---|
-| bias | circuits/bias.sp | weak-inversion beta multiplier with start-up, IB1 = 5 µA, IB2 = 1 µA, rppd divider for VCMI, VCMO, VCMC |
-| ota1 | circuits/ota1.sp | chopped, fully differential PMOS-input folded cascode with switched-capacitor CMFB |
-| switchcap1 | circuits/switchcap1.sp | C_S1 = C_I1 = 13.2 pF, C_D1 = 1.32 pF, input T-switches with the calibration short |
-| ota2 | circuits/ota2.sp | plain folded cascode with switched-capacitor CMFB |
-| switchcap2 | circuits/switchcap2.sp | C_S2 = C_I2 = 0.5 pF and switches |
-| summer | circuits/summer.sp | passive summer, 250 : 500 : 250 fF, reset to VCMC |
-| comparator | circuits/comparator.sp | NMOS-input StrongARM, NAND SR latch, DOUT buffer |
-| clockgen | circuits/clockgen.sp | non-overlapping and delayed phases, LATCH, DAC gates, chopper divider |
-
-## Ports
-
-| Port | Direction | Level |
-|---|---|---|
-| VDD, VSS | supply | 1.08 V to 1.32 V |
-| INP, INN | input | ±30 mV differential, common mode −0.1 V to 0.1 V |
-| VREFP, VREFN | input | 0.3 V and 0 V, from the bench |
-| CLK | input | 4 MHz, 50 % duty |
-| CAL | input | high while the offset is calibrated (both sides of C_S1 and C_U sample INN) |
-| DOUT | output | bitstream, changes after CLK falls, read on the next CLK rising edge |
-
 ## Results
 
 Every figure below comes from the transistor schematics (kit models, estimated wire loads and MIM bottom-plate capacitance), simulated by `signoff run signoff/seishuntmod.toml` at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). Nothing has been drawn or extracted yet.
@@ -74,6 +50,32 @@ The supply current split below comes from each block's own testbench at tt, so i
 | comparator | 0.3 | comparator_decision |
 
 The sign-off part of one CI run took 45 minutes (2,708 s) on 8 cores, with other simulations sharing the machine, almost all of it in the three runs of modulator_dc, which run side by side. The whole run is expected to take about 50 minutes, against the 30 minutes aimed at.
+
+## Blocks
+
+Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file. `integrator1.sp`, `integrator2.sp` and `modulator.sp` only wire the leaves.
+
+| Block | File | Function |
+|---|---|---|
+| bias | circuits/bias.sp | weak-inversion beta multiplier with start-up, IB1 = 5 µA, IB2 = 1 µA, rppd divider for VCMI, VCMO, VCMC |
+| ota1 | circuits/ota1.sp | chopped, fully differential PMOS-input folded cascode with switched-capacitor CMFB |
+| switchcap1 | circuits/switchcap1.sp | C_S1 = C_I1 = 13.2 pF, C_D1 = 1.32 pF, input T-switches with the calibration short |
+| ota2 | circuits/ota2.sp | plain folded cascode with switched-capacitor CMFB |
+| switchcap2 | circuits/switchcap2.sp | C_S2 = C_I2 = 0.5 pF and switches |
+| summer | circuits/summer.sp | passive summer, 250 : 500 : 250 fF, reset to VCMC |
+| comparator | circuits/comparator.sp | NMOS-input StrongARM, NAND SR latch, DOUT buffer |
+| clockgen | circuits/clockgen.sp | non-overlapping and delayed phases, LATCH, DAC gates, chopper divider |
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| INP, INN | input | ±30 mV differential, common mode −0.1 V to 0.1 V |
+| VREFP, VREFN | input | 0.3 V and 0 V, from the bench |
+| CLK | input | 4 MHz, 50 % duty |
+| CAL | input | high while the offset is calibrated (both sides of C_S1 and C_U sample INN) |
+| DOUT | output | bitstream, changes after CLK falls, read on the next CLK rising edge |
 
 ## Getting started
 
