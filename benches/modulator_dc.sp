@@ -33,6 +33,8 @@ xldn dl dout 0 0 sg13_lv_nmos w=0.42u l=0.13u
 cdoutw dout 0 20f
 cdl dl 0 2f
 
+* Shunt every node with 1 Tohm, because without it ngspice stops at a CLK edge at ff_hot with 'timestep too small'.
+.options rshunt=1e12
 .tran 0.2n 80.01u
 .control
 set wr_singlescale

@@ -251,7 +251,15 @@ Time step too small on the supply node
    tolerance was looser than 1e-4. The bench clock then drove the clock
    generator's 3 fF input through 100 Ω. The transient benches now give the
    supply 100 pF of package decoupling and the clock pin 0.5 pF of pad and
-   wire capacitance, and they keep a 0.2 ns step limit.
+   wire capacitance, and they keep a 0.2 ns step limit. With these the first
+   integrator's testbenches run at every corner, but the whole modulator at
+   ff_hot still stopped at a CLK rising edge 41.25 µs into its 80 µs run.
+   Three variants of that run at ff_hot were tried: 1 TΩ from every node to
+   ground (``rshunt``), the same at 100 GΩ with a tighter absolute current
+   tolerance, and a 0.1 ns step limit. The first two finished with 192 ones
+   in 256, and the third was stopped unfinished because it ran at half the
+   speed. ``benches/modulator_dc.sp`` now sets ``rshunt`` to 1e12, which
+   loads each node with 1 pA per volt.
 
 Measure results not visible to the control section
    Results of ``.meas`` lines in the netlist were printed but could not be

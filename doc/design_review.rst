@@ -57,9 +57,8 @@ item stands in ``signoff/pending`` and the table says so.
        triode during the density window.
      - serious
      - The P2 short of C_S1 is tied to VSS and that of C_S2 to VCMO.
-     - ``modulator_dc`` from a supply ramp at every corner (the ff_hot run is
-       pending, see the design notes); the run at an input common mode of
-       −0.1 V and 0.1 V is pending.
+     - ``modulator_dc`` from a supply ramp at every corner; the run at an
+       input common mode of −0.1 V and 0.1 V is pending.
    * - 6
      - At ss_cold a minimum-length switch has about 0.6 V of threshold against
        0.54 V of drive at mid-rail, and a 0.6 V DAC midpoint was worse.

@@ -31,13 +31,13 @@ Every figure below comes from the transistor schematics (kit models, estimated w
 | ota2 phase margin, hold phase | ≥ 45° | 81.8 | 83.4 | 80.0 | met |
 | ota2 common-mode loop margin | ≥ 45° | 83.6 | 82.2 | 84.3 | met |
 | Bias start-up, 1 µs ramp (bias_startup) | ≤ 10 µs | 0.64 | 0.71 | 0.39 | met |
-| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.754 | 0.750 | no figure | met at tt and ss_cold, pending at ff_hot |
+| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.754 | 0.750 | 0.750 | met |
 | Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 195.0 | | | met |
 | Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 7.64 | 8.88 | 8.24 | missed, pending |
 | SNDR, calibrated offset, model agreement | | | | | pending: model not built |
 | Logic testbench, reset test, flow slack and violations | | | | | pending: logic not built |
 
-The start-up time with the 100 µs ramp is 0 at every corner, because the bias is already up when the supply crosses 1.08 V. At +15 mV the density is 193 ones in 256 at tt and 192 at ss_cold. At ff_hot the transient of the whole modulator stops with 'timestep too small' at a clock edge 41 µs into the run, so that corner has no figure yet. The DAC step that integrator1_step measures at zero input is 29.99 mV at tt, 29.97 mV at ss_cold and 29.54 mV at ff_hot, against 30 mV nominal.
+The start-up time with the 100 µs ramp is 0 at every corner, because the bias is already up when the supply crosses 1.08 V. At +15 mV the density is 193 ones in 256 at tt and 192 at ss_cold and ff_hot. The DAC step that integrator1_step measures at zero input is 29.99 mV at tt, 29.97 mV at ss_cold and 29.54 mV at ff_hot, against 30 mV nominal.
 
 The supply current split below comes from each block's own testbench at tt, so it adds up to a little more than the whole modulator's 195.0 µA (the clock generator's testbench drives estimated switch-gate loads).
 
