@@ -12,13 +12,19 @@ xgan2 gsm calb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ NAND pull-down, series
 xgip gsel gsb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives 1 um of switch gate in well under 1 ns
 xgin gsel gsb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ inverter pull-down
 xcwgsel gsel VSS cparasitic c=3f $ wire estimate
+* tie select = P1 AND CAL, as a NOR of P1B and calb
+xgcp1 gc1 P1B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ NOR pull-up, series pair
+xgcp2 gcal calb gc1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xgcn1 gcal P1B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xgcn2 gcal calb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xcwgcal gcal VSS cparasitic c=3f $ wire estimate
 
 * input T-switches
 * The INP half closes only on P1 AND NOT CAL, and the middle node is tied to INN in calibration,
 * so the positive C_U samples INN then and leakage of the open INP half goes to INN.
 xsinp ip gsel INP VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ 1.2 kohm at 0.1 V at ss_cold, 0.3 ns with C_U
 xsbp bup P1 ip VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ plate half
-xscal ip CAL INN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ ties the middle node to INN in calibration
+xscal ip gcal INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ replica of the INN half, clocked by P1 in calibration
 xsinn in P1 INN VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ same as the INP half, equal injection
 xsbn bun P1 in VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ plate half
 xcwip ip VSS cparasitic c=3f $ wire estimate

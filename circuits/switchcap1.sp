@@ -1,21 +1,26 @@
 * First integrator switched capacitors
 .subckt switchcap1 INP INN VREFP VREFN VCMI CAL XP XN OUTP OUTN P1 P1B P1D P1DB P2 P2B P2D P2DB DACP DACN VDD VSS
 
-* calibration gate
-* The INP half of the T-switch closes only on P1D and NOT CAL, so INP is never joined to INN in calibration.
-xicalp calb CAL VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter, CAL is static
-xicaln calb CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+* calibration gates
+* gsel closes the INP half on P1D AND NOT CAL, gcal closes the tie on P1D AND CAL.
+xicalp calb CAL VDD VDD sg13_lv_pmos w=1u l=0.13u $ CAL is static
+xicaln calb CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xgsp1 gs1 P1DB VDD VDD sg13_lv_pmos w=4u l=0.13u $ NOR pull-up, series pair, drives 16 um of gate in 1 ns
-xgsp2 gsel CAL gs1 VDD sg13_lv_pmos w=4u l=0.13u $ NOR pull-up, series pair
-xgsn1 gsel P1DB VSS VSS sg13_lv_nmos w=1u l=0.13u $ NOR pull-down
-xgsn2 gsel CAL VSS VSS sg13_lv_nmos w=1u l=0.13u $ NOR pull-down
+xgsp2 gsel CAL gs1 VDD sg13_lv_pmos w=4u l=0.13u
+xgsn1 gsel P1DB VSS VSS sg13_lv_nmos w=1u l=0.13u
+xgsn2 gsel CAL VSS VSS sg13_lv_nmos w=1u l=0.13u
 xcwgsel gsel VSS cparasitic c=5f $ wire estimate
+xgcp1 gc1 P1DB VDD VDD sg13_lv_pmos w=4u l=0.13u $ same NOR as gsel, so both halves switch alike
+xgcp2 gcal calb gc1 VDD sg13_lv_pmos w=4u l=0.13u
+xgcn1 gcal P1DB VSS VSS sg13_lv_nmos w=1u l=0.13u
+xgcn2 gcal calb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xcwgcal gcal VSS cparasitic c=5f $ wire estimate
 
 * input T-switches
 * Each half 46 ohm at 0 V at ss_cold, so 2 x 46 ohm plus the top switch keeps the P1 time constant near 5 ns.
 xsinp ip gsel INP VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ INP half, off in calibration
 xsbp bp P1D ip VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ plate half, sets no sampling instant (top plate opens first)
-xscal ip CAL INN VSS sg13_lv_nmos w=4u l=0.13u $ ties the middle node to INN in calibration, absorbs INP leakage
+xscal ip gcal INN VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ replica of the INN half: the INP plate samples INN through the same impedance and injection
 xsinn in P1D INN VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ INN half, same size as the INP half for equal injection
 xsbn bn P1D in VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ plate half
 xcwip ip VSS cparasitic c=10f $ wire estimate
