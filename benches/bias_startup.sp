@@ -28,6 +28,7 @@ let vth = vset - 1m
 if vth > 1.08
   let vth = 1.08
 end
+let tend = time[length(time) - 1]
 
 * Judge each ramp against its own final current
 foreach ramp f s
@@ -40,8 +41,8 @@ foreach ramp f s
   meas tran vcmcend find v(vcmc$ramp) at=129u
   meas tran supend find i(vsup$ramp) at=129u
   echo "ramp $ramp"
+  meas tran tsupply when v(vdd$ramp)=vth cross=1
   if ib1end > 2.5e-6
-    meas tran tsupply when v(vdd$ramp)=vth cross=1
     let err = abs(ib1 / ib1end - 1)
     meas tran tlast when err=0.02 cross=last
     let start = (tlast - tsupply) * 1e6
@@ -50,7 +51,10 @@ foreach ramp f s
     end
     echo "start_us = $&start"
   else
-    echo "core did not start"
+    * A core that never starts is given the whole run after the threshold, which fails the row.
+    let start = (tend - tsupply) * 1e6
+    echo "core did not start, so start_us is the run after the supply crossed $&vth V"
+    echo "start_us = $&start"
   end
   let ib1_ua = ib1end * 1e6
   let ib2_ua = ib2end * 1e6
