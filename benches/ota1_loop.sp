@@ -1,6 +1,9 @@
 * First OTA loop gain, integrating and hold phases, common-mode loop
 .include ../circuits/bias.sp
 .include ../circuits/ota1.sp
+.include ../circuits/switchcap2.sp
+.include ../circuits/summer.sp
+.include ../circuits/comparator.sp
 
 * chopper state: 1 runs with CH high, 0 with CH low
 .param chs=1
@@ -22,8 +25,8 @@ rchb chbsrc chb 100
 * Differential loops use Tian's method at the output pins: copies ending in v carry the voltage
 * injection and copies ending in c the current injection, so both come out of one AC run.
 * Names carry i (integrating phase) or h (hold phase).
-.subckt ota1bias VDD IB1 VCMI VCMO
-xbias VDD 0 IB1 ib2 VCMI VCMO vcmc bias
+.subckt ota1bias VDD IB1 VCMI VCMO VCMC
+xbias VDD 0 IB1 ib2 VCMI VCMO VCMC bias
 * IB2 load as ota2 presents it
 xmib2 ib2 ib2 VDD VDD sg13_lv_pmos w=10u l=2u ng=2
 .ends ota1bias
@@ -53,19 +56,38 @@ xcwon OUTN 0 cparasitic c=300f
 .ends intnet
 
 * Hold-phase network: C_I1 across, open switches on the inputs, next stage on the outputs
-.subckt holdnet XP XN OUTP OUTN
+* The next stage is switchcap2 and the summer with P1 and P1D high, behind their own transmission
+* gates. Its phases have their own driver resistors, so it adds nothing to the shared phase nets.
+.subckt holdnet XP XN OUTP OUTN VCMI VCMO VCMC HISRC LOSRC VDD
 xcip XP OUTN cap_cmim w=93.75u l=93.75u
 xcin XN OUTP cap_cmim w=93.75u l=93.75u
 xcbpip OUTN 0 cparasitic c=68.6f
 xcbpin OUTP 0 cparasitic c=68.6f
 xcwxp XP 0 cparasitic c=200f
 xcwxn XN 0 cparasitic c=200f
-xclp 0 OUTP cap_cmim w=25.7u l=25.7u
-xcln 0 OUTN cap_cmim w=25.7u l=25.7u
-xcbplp OUTP 0 cparasitic c=5.2f
-xcbpln OUTN 0 cparasitic c=5.2f
 xcwop OUTP 0 cparasitic c=200f
 xcwon OUTN 0 cparasitic c=200f
+
+* hold-phase levels
+rhi HISRC hi 100
+rlo LOSRC lo 100
+
+* switchcap2 sampling x1, ota2's pins held through 1 GH
+xsc2 OUTP OUTN VCMI VCMO xp2 xn2 x2p x2n hi lo hi lo lo hi lo hi VDD 0 switchcap2
+lxp2 xp2 VCMI 1G
+lxn2 xn2 VCMI 1G
+lx2p x2p VCMO 1G
+lx2n x2n VCMO 1G
+
+* summer following x1 and x2, shunt inputs at 0 V
+xsum inp inn OUTP OUTN x2p x2n VCMC lo sump sumn hi lo lo hi VDD 0 summer
+rinp inp 0 100
+rinn inn 0 100
+
+* comparator precharged, top nodes held near their reset level through 1 GH
+xcmp sump sumn lo y yb dout VDD 0 comparator
+lsump sump VCMC 1G
+lsumn sumn VCMC 1G
 .ends holdnet
 
 * Bench-only DC paths: each input pair gets VCMI less half the output difference through 1 GH,
@@ -81,7 +103,7 @@ lcm cm CMFB 1G
 .ends dcpaths
 
 * integrating phase, voltage injection
-xbiasiv vdd ib1iv vcmiiv vcmoiv ota1bias
+xbiasiv vdd ib1iv vcmiiv vcmoiv vcmciv ota1bias
 vddiv vdd vddiv 0
 xotaiv xpiv xniv outpiv outniv ib1iv vcmoiv ch chb lo hi hi lo vddiv 0 ota1
 xdciv xpiv xniv outpiv outniv vcmiiv vcmoiv xotaiv.cmfb xotaiv.vbn dcpaths
@@ -90,7 +112,7 @@ vzniv nniv outniv dc 0 ac 1 180
 xnetiv xpiv xniv npiv nniv intnet
 
 * integrating phase, current injection
-xbiasic vdd ib1ic vcmiic vcmoic ota1bias
+xbiasic vdd ib1ic vcmiic vcmoic vcmcic ota1bias
 xotaic xpic xnic outpic outnic ib1ic vcmoic ch chb lo hi hi lo vdd 0 ota1
 xdcic xpic xnic outpic outnic vcmiic vcmoic xotaic.cmfb xotaic.vbn dcpaths
 vzpic npic outpic dc 0
@@ -100,34 +122,34 @@ iznic 0 nnic dc 0 ac 1 180
 xnetic xpic xnic npic nnic intnet
 
 * hold phase, voltage injection
-xbiashv vdd ib1hv vcmihv vcmohv ota1bias
+xbiashv vdd ib1hv vcmihv vcmohv vcmchv ota1bias
 xotahv xphv xnhv outphv outnhv ib1hv vcmohv ch chb hi lo lo hi vdd 0 ota1
 xdchv xphv xnhv outphv outnhv vcmihv vcmohv xotahv.cmfb xotahv.vbn dcpaths
 vzphv nphv outphv dc 0 ac 1
 vznhv nnhv outnhv dc 0 ac 1 180
-xnethv xphv xnhv nphv nnhv holdnet
+xnethv xphv xnhv nphv nnhv vcmihv vcmohv vcmchv hisrc losrc vdd holdnet
 
 * hold phase, current injection
-xbiashc vdd ib1hc vcmihc vcmohc ota1bias
+xbiashc vdd ib1hc vcmihc vcmohc vcmchc ota1bias
 xotahc xphc xnhc outphc outnhc ib1hc vcmohc ch chb hi lo lo hi vdd 0 ota1
 xdchc xphc xnhc outphc outnhc vcmihc vcmohc xotahc.cmfb xotahc.vbn dcpaths
 vzphc nphc outphc dc 0
 vznhc nnhc outnhc dc 0
 izphc 0 nphc dc 0 ac 1
 iznhc 0 nnhc dc 0 ac 1 180
-xnethc xphc xnhc nphc nnhc holdnet
+xnethc xphc xnhc nphc nnhc vcmihc vcmohc vcmchc hisrc losrc vdd holdnet
 
 * Common-mode loops: the first copy has its CMFB node driven, the second copy sees the first
 * one's outputs and returns the CMFB voltage it would produce.
 
 * common-mode loop, integrating phase
-xbiasci vdd ib1ci vcmici vcmoci ota1bias
+xbiasci vdd ib1ci vcmici vcmoci vcmcci ota1bias
 xotaci xpci xnci outpci outnci ib1ci vcmoci ch chb lo hi hi lo vdd 0 ota1
 xdcci xpci xnci outpci outnci vcmici vcmoci xotaci.cmfb xotaci.vbn dcpaths
 ccmci xotaci.cmfb injci 1
 vinjci injci 0 dc 0 ac 1
 xnetci xpci xnci outpci outnci intnet
-xbiascr vdd ib1cr vcmicr vcmocr ota1bias
+xbiascr vdd ib1cr vcmicr vcmocr vcmccr ota1bias
 xotacr vcmicr vcmicr outpcr outncr ib1cr vcmocr ch chb lo hi hi lo vdd 0 ota1
 ecpcr outpcr 0 outpci 0 1
 ecncr outncr 0 outnci 0 1
@@ -135,13 +157,13 @@ bsrvcr srvcr 0 v = v(xotacr.vbn) + 0.5*(v(outpci)+v(outnci)) - v(vcmocr)
 lsrvcr srvcr xotacr.cmfb 1G
 
 * common-mode loop, hold phase
-xbiasch vdd ib1ch vcmich vcmoch ota1bias
+xbiasch vdd ib1ch vcmich vcmoch vcmcch ota1bias
 xotach xpch xnch outpch outnch ib1ch vcmoch ch chb hi lo lo hi vdd 0 ota1
 xdcch xpch xnch outpch outnch vcmich vcmoch xotach.cmfb xotach.vbn dcpaths
 ccmch xotach.cmfb injch 1
 vinjch injch 0 dc 0 ac 1
-xnetch xpch xnch outpch outnch holdnet
-xbiashr vdd ib1hr vcmihr vcmohr ota1bias
+xnetch xpch xnch outpch outnch vcmich vcmoch vcmcch hisrc losrc vdd holdnet
+xbiashr vdd ib1hr vcmihr vcmohr vcmchr ota1bias
 xotahr vcmihr vcmihr outphr outnhr ib1hr vcmohr ch chb hi lo lo hi vdd 0 ota1
 ecphr outphr 0 outpch 0 1
 ecnhr outnhr 0 outnch 0 1

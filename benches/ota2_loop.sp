@@ -1,6 +1,8 @@
 * Second OTA loop gains
 .include ../circuits/bias.sp
 .include ../circuits/ota2.sp
+.include ../circuits/summer.sp
+.include ../circuits/comparator.sp
 
 * supply
 vsup vdd 0 {vdd}
@@ -10,6 +12,25 @@ vhi hisrc 0 {vdd}
 vlo losrc 0 0
 rhi hisrc hi 100
 rlo losrc lo 100
+
+* Hold-phase load: the summer with P1 high, its C_X2 plates behind their transmission gates
+* Its phases have their own driver resistors, so the load adds nothing to the shared phase nets.
+.subckt sumload X2P X2N VCMO VCMC HISRC LOSRC VDD
+rhi HISRC hi 100
+rlo LOSRC lo 100
+
+* x1 held by ota1 through 1 GH, shunt inputs at 0 V
+xsum inp inn x1p x1n X2P X2N VCMC lo sump sumn hi lo lo hi VDD 0 summer
+lx1p x1p VCMO 1G
+lx1n x1n VCMO 1G
+rinp inp 0 100
+rinn inn 0 100
+
+* comparator precharged, top nodes held near their reset level through 1 GH
+xcmp sump sumn lo y yb dout VDD 0 comparator
+lsump sump VCMC 1G
+lsumn sumn VCMC 1G
+.ends sumload
 
 * bias blocks and the IB1 load that ota1 would present
 * Give every OTA its own bias block, because two diodes on one IB2 pin would split its current.
@@ -83,15 +104,8 @@ xcbpciph outnh 0 cparasitic c=2.6f
 xcbpcinh outph 0 cparasitic c=2.6f
 xcwxph xph 0 cparasitic c=100f
 xcwxnh xnh 0 cparasitic c=100f
-* summer load: C_X2 onto a top node that also carries C_U, C_X1 and the comparator
-xcxph sph outph cap_cmim w=12.86u l=12.86u
-xcxnh snh outnh cap_cmim w=12.86u l=12.86u
-xcbpcxph outph 0 cparasitic c=1.3f
-xcbpcxnh outnh 0 cparasitic c=1.3f
-xcrestph sph 0 cparasitic c=780f
-xcrestnh snh 0 cparasitic c=780f
-ldcsph sph 0 1G
-ldcsnh snh 0 1G
+* summer load
+xsumh outph outnh vcmoh vcmch hisrc losrc vdd sumload
 xcwoph outph 0 cparasitic c=100f
 xcwonh outnh 0 cparasitic c=100f
 
@@ -131,14 +145,7 @@ xcbpcinch outpch 0 cparasitic c=2.6f
 xcwxpch xpch 0 cparasitic c=100f
 xcwxnch xnch 0 cparasitic c=100f
 * summer load
-xcxpch spch outpch cap_cmim w=12.86u l=12.86u
-xcxnch snch outnch cap_cmim w=12.86u l=12.86u
-xcbpcxpch outpch 0 cparasitic c=1.3f
-xcbpcxnch outnch 0 cparasitic c=1.3f
-xcrestpch spch 0 cparasitic c=780f
-xcrestnch snch 0 cparasitic c=780f
-ldcspch spch 0 1G
-ldcsnch snch 0 1G
+xsumch outpch outnch vcmoch vcmcch hisrc losrc vdd sumload
 xcwopch outpch 0 cparasitic c=100f
 xcwonch outnch 0 cparasitic c=100f
 xotachb vcmichb vcmichb outpchb outnchb ib2chb vcmochb hi lo lo hi vdd 0 ota2
