@@ -22,33 +22,32 @@ rinn innsrc sumn 1k
 xcmp sump sumn latch y yb dout vdd 0 comparator
 cdout dout 0 25f
 
-* Phase line loads, bottom plates on the driven lines
-xclp1 0 p1 cap_cmim w=14.1u l=14.1u
-xcbpp1 p1 0 cparasitic c=1.55f
-xclp1b 0 p1b cap_cmim w=11.5u l=11.5u
-xcbpp1b p1b 0 cparasitic c=1.03f
-xclp1d 0 p1d cap_cmim w=16.3u l=16.3u
-xcbpp1d p1d 0 cparasitic c=2.07f
-xclp1db 0 p1db cap_cmim w=14.1u l=14.1u
-xcbpp1db p1db 0 cparasitic c=1.55f
-xclp2 0 p2 cap_cmim w=16.3u l=16.3u
-xcbpp2 p2 0 cparasitic c=2.07f
-xclp2b 0 p2b cap_cmim w=11.5u l=11.5u
-xcbpp2b p2b 0 cparasitic c=1.03f
-xclp2d 0 p2d cap_cmim w=16.3u l=16.3u
-xcbpp2d p2d 0 cparasitic c=2.07f
-xclp2db 0 p2db cap_cmim w=14.1u l=14.1u
-xcbpp2db p2db 0 cparasitic c=1.55f
-xcldacp 0 dacp cap_cmim w=8.1u l=8.1u
-xcbpdacp dacp 0 cparasitic c=0.51f
-xcldacn 0 dacn cap_cmim w=8.1u l=8.1u
-xcbpdacn dacn 0 cparasitic c=0.51f
-xclch 0 ch cap_cmim w=9.95u l=9.95u
-xcbpch ch 0 cparasitic c=0.77f
-xclchb 0 chb cap_cmim w=9.95u l=9.95u
-xcbpchb chb 0 cparasitic c=0.77f
-xcllatch 0 latch cap_cmim w=3.6u l=3.6u
-xcbplatch latch 0 cparasitic c=0.1f
+* Phase line loads: gate charge over a full swing of every switch in switchcap1, switchcap2, ota1,
+* ota2 and the summer at tt, bottom plates on the driven lines. LATCH drives only the comparator above.
+xclp1 0 p1 cap_cmim w=7.06u l=7.06u
+xcbpp1 p1 0 cparasitic c=0.39f
+xclp1b 0 p1b cap_cmim w=4.99u l=4.99u
+xcbpp1b p1b 0 cparasitic c=0.19f
+xclp1d 0 p1d cap_cmim w=9.23u l=9.23u
+xcbpp1d p1d 0 cparasitic c=0.66f
+xclp1db 0 p1db cap_cmim w=5.62u l=5.62u
+xcbpp1db p1db 0 cparasitic c=0.25f
+xclp2 0 p2 cap_cmim w=12u l=12u
+xcbpp2 p2 0 cparasitic c=1.12f
+xclp2b 0 p2b cap_cmim w=3.99u l=3.99u
+xcbpp2b p2b 0 cparasitic c=0.12f
+xclp2d 0 p2d cap_cmim w=9.1u l=9.1u
+xcbpp2d p2d 0 cparasitic c=0.65f
+xclp2db 0 p2db cap_cmim w=5.42u l=5.42u
+xcbpp2db p2db 0 cparasitic c=0.23f
+xcldacp 0 dacp cap_cmim w=4.25u l=4.25u
+xcbpdacp dacp 0 cparasitic c=0.14f
+xcldacn 0 dacn cap_cmim w=4.25u l=4.25u
+xcbpdacn dacn 0 cparasitic c=0.14f
+xclch 0 ch cap_cmim w=6.62u l=6.62u
+xcbpch ch 0 cparasitic c=0.34f
+xclchb 0 chb cap_cmim w=6.62u l=6.62u
+xcbpchb chb 0 cparasitic c=0.34f
 
 .control
 save v(vdd) v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(latch) v(dacp) v(dacn) v(ch) v(chb) v(y) v(yb) i(vsupc)

@@ -88,7 +88,7 @@ xme2n e2 c2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 xme2p e2 c2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ 2x N
 
 * P2 and P2B drivers
-* 2.6u/5.2u: 0.4 pF
+* 2.6u/5.2u: 0.22 pF
 xmp2n P2 e2 VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=1
 xmp2p P2 e2 VDD VDD sg13_lv_pmos w=5.2u l=0.13u ng=1 $ 2x N for equal edges
 * 1.4u/2.8u: 0.2 pF
