@@ -30,7 +30,7 @@ vt_ota1_fold_chopper d_ota1_fold_chopper level 1m
 xn_ota1_fold_chopper d_ota1_fold_chopper vdd level 0 sg13_lv_nmos w=5u l=0.13u ng=1
 * ota1 source chopper, VDD less the range
 vt_ota1_source_chopper d_ota1_source_chopper levelp -1m
-xp_ota1_source_chopper d_ota1_source_chopper 0 levelp vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xp_ota1_source_chopper d_ota1_source_chopper 0 levelp vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * ota1 CMFB gate, PMOS twice the NMOS width
 vt_cmfb_gate d_cmfb_gate level 1m
 xn_cmfb_gate d_cmfb_gate vdd level 0 sg13_lv_nmos w=1u l=1u ng=1
