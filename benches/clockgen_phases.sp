@@ -177,5 +177,6 @@ echo "y_margin_ns = $&y_margin_ns"
 echo "edge_ns = $&edge_ns"
 echo "ch_period_ns = $&ch_period_ns"
 echo "clock_current_ua = $&clock_current_ua"
+rusage time
 .endc
 .end

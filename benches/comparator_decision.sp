@@ -102,5 +102,6 @@ echo "sign_errors = $&sign_errors"
 echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "kickback_cm_mv = $&kickback_cm_mv"
 echo "comparator_current_ua = $&comparator_current_ua"
+rusage time
 .endc
 .end

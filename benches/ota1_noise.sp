@@ -80,5 +80,6 @@ if $cmok = 1
   let noise_inband_uv = 1e6*inoise_total
   print noise_inband_uv
 end
+rusage time
 .endc
 .end

@@ -102,5 +102,6 @@ let r_summer_x2_gate = 1m/abs(i(vt_summer_x2_gate))
 meas dc ron_summer_x2_gate_ohm max r_summer_x2_gate from=0.4 to=0.8
 let r_summer_reset = 1m/abs(i(vt_summer_reset))
 meas dc ron_summer_reset_ohm max r_summer_reset from=-0.4 to=-0.28
+rusage time
 .endc
 .end

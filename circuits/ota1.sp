@@ -10,13 +10,13 @@ xmp1 vbn IB1 VDD VDD sg13_lv_pmos w=3.06u l=1u ng=1
 xmnr xr vbn VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1
 * 6u/0.5u: first cascode at the same density, so xr sits at the folding-node voltage
 xmnrc vbn vcn1 xr VSS sg13_lv_nmos w=6u l=0.5u ng=1
-* 1.4 uA for the first NMOS cascode gate
+* 1.25 uA for the first NMOS cascode gate
 xmp2 vcn1 IB1 VDD VDD sg13_lv_pmos w=1.75u l=1u ng=1
 * first cascode at the same density as xmc1a
 xmnc1d vcn1 vcn1 yc1 VSS sg13_lv_nmos w=3.33u l=0.5u ng=1
 * 144 kohm rppd: IB1 times R tracks UT ln K of the bias core, so the folding nodes sit near 0.2 V (0.15 V at ss_cold, 0.26 V at ff_hot)
 xrc1 yc1 VSS VSS rppd w=0.5u l=24.5u b=10
-* 1.4 uA for the second NMOS cascode gate
+* 1.25 uA for the second NMOS cascode gate
 xmp3 vcn2 IB1 VDD VDD sg13_lv_pmos w=1.75u l=1u ng=1
 * second cascode at the same density as xmc2a
 xmnc2d vcn2 vcn2 yc2 VSS sg13_lv_nmos w=1.67u l=1u ng=1
@@ -43,7 +43,7 @@ xcbpdp VDD VSS cparasitic c=2.6f
 xcbpdb VDD VSS cparasitic c=5.2f
 
 * Input chopper
-* 10u/0.13u: 110 ohm (165 ohm at ss_cold, 0.34 V input), small against the pair's 650 ohm 1/gm
+* 10u/0.13u: 280 ohm at ss_cold over 0.14 V to 0.34 V (make switch-ron), small against the pair's 650 ohm 1/gm
 xmi1 INP CH ga VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xmi2 INN CH gb VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xmi3 INP CHB gb VSS sg13_lv_nmos w=10u l=0.13u ng=2
@@ -63,7 +63,7 @@ xmna fa cmfb VSS VSS sg13_lv_nmos w=80u l=2u ng=32
 xmnb fb cmfb VSS VSS sg13_lv_nmos w=80u l=2u ng=32
 
 * Folding-node chopper
-* 5u/0.13u: 180 ohm (230 ohm at ss_cold), a fifteenth of the first cascode's 1/gm
+* 5u/0.13u: 429 ohm at ss_cold over 0.1 V to 0.3 V (make switch-ron), a sixth of the first cascode's 1/gm
 xmk1 fa CH sa VSS sg13_lv_nmos w=5u l=0.13u ng=1
 xmk2 fb CH sb VSS sg13_lv_nmos w=5u l=0.13u ng=1
 xmk3 fa CHB sb VSS sg13_lv_nmos w=5u l=0.13u ng=1
@@ -83,7 +83,7 @@ xmsa da IB1 VDD VDD sg13_lv_pmos w=21u l=1u ng=3
 xmsb db IB1 VDD VDD sg13_lv_pmos w=21u l=1u ng=3
 
 * Source chopper
-* 10u/0.13u PMOS: about 340 ohm at 0.9 V, a sixteenth of the PMOS cascode's 1/gm
+* 10u/0.13u PMOS: 715 ohm at ss_cold (make switch-ron), about a seventh of the PMOS cascode's 1/gm
 xmq1 da CHB qa VDD sg13_lv_pmos w=10u l=0.13u ng=2
 xmq2 db CHB qb VDD sg13_lv_pmos w=10u l=0.13u ng=2
 xmq3 da CH qb VDD sg13_lv_pmos w=10u l=0.13u ng=2

@@ -14,7 +14,10 @@ from measure.waveform import WaveformError, crossings, read, value_at
 
 UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
-# Take the final value this long before P2 falls, ahead of the switch's own injection.
+# Read each held value this long before P1D falls, clear of the bottom-plate switch's own transient.
+HOLD_LEAD = 10e-9
+
+# End the search this long before P2 falls, ahead of the top-plate switch's own injection.
 GUARD = 1e-9
 
 
@@ -25,49 +28,58 @@ def seconds(text):
     return float(match[1]) * UNITS[match[2]]
 
 
-def phases(time, p2d, p2, vdd, start, stop):
-    """(P2 rising, P2D rising, P2 falling) of every integrating phase that lies wholly in [start, stop]."""
+def phases(time, p1d, p2d, p2, vdd, start, stop):
+    """(hold before, P2D rising, P2 falling, hold after) of every integrating phase inside [start, stop].
+
+    The holds are the instants HOLD_LEAD before P1D falls in the clock of the phase and in the next clock,
+    so the step runs from hold to hold.
+    """
+    holds = crossings(time, p1d, vdd / 2, rising=False) - HOLD_LEAD
     rises = crossings(time, p2d, vdd / 2, rising=True)
-    opens = crossings(time, p2, vdd / 2, rising=True)
     falls = crossings(time, p2, vdd / 2, rising=False)
     found = []
     for rise in rises[(rises >= start) & (rises < stop)]:
-        earlier = opens[opens < rise]
-        later = falls[falls > rise]
-        if len(earlier) and earlier[-1] >= start and len(later) and later[0] <= stop:
-            found.append((float(earlier[-1]), float(rise), float(later[0])))
+        before = holds[holds < rise]
+        end = falls[falls > rise]
+        if not len(before) or before[-1] < start or not len(end):
+            continue
+        after = holds[holds > end[0]]
+        if len(after) and after[0] <= stop:
+            found.append((float(before[-1]), float(rise), float(end[0]), float(after[0])))
     if not found:
-        raise WaveformError(f"no integrating phase between {start * 1e9:.0f} ns and {stop * 1e9:.0f} ns")
+        raise WaveformError(f"no integrating phase with a hold on either side between {start * 1e9:.0f} ns and {stop * 1e9:.0f} ns")
     return found
 
 
-def settle_time(time, signal, held, begin, end, tolerance):
-    """Time from begin to the last exit from the band of +-tolerance times the step around the final value.
+def settle_time(time, signal, before, begin, end, after, tolerance):
+    """Time from begin to the last exit from the band of +-tolerance times the step around the held value after.
 
-    The step is counted from the value held before P2 rises, because the DAC edge at begin also kicks the
-    output through C_I1.
+    The step runs from the value held before the phase to the value held in the next P1, because the DAC
+    edge at begin also kicks the output through C_I1, and because an error still present when P2 ends is
+    integrated. A phase that ends outside the band reads the whole phase, up to GUARD before end.
     """
-    initial = value_at(time, signal, held - GUARD)
-    final = value_at(time, signal, end - GUARD)
+    initial = value_at(time, signal, before)
+    final = value_at(time, signal, after)
     step = final - initial
     band = tolerance * abs(step)
-    inside = (time > begin) & (time < end - GUARD)
-    points = np.concatenate(([begin], time[inside]))
+    stop = end - GUARD
+    inside = (time > begin) & (time < stop)
+    points = np.concatenate(([begin], time[inside], [stop]))
     error = np.abs(np.interp(points, time, signal) - final)
     outside = np.nonzero(error > band)[0]
     if len(outside) == 0:
         return 0.0, step
     last = outside[-1]
     if last + 1 >= len(points):
-        return end - GUARD - begin, step
+        return stop - begin, step
     share = (error[last] - band) / (error[last] - error[last + 1])
     return float(points[last] + share * (points[last + 1] - points[last]) - begin), step
 
 
-def worst_case(time, signal, p2d, p2, vdd, start, stop, tolerance, least_step):
+def worst_case(time, signal, p1d, p2d, p2, vdd, start, stop, tolerance, least_step):
     worst = None
-    for held, begin, end in phases(time, p2d, p2, vdd, start, stop):
-        settle, step = settle_time(time, signal, held, begin, end, tolerance)
+    for before, begin, end, after in phases(time, p1d, p2d, p2, vdd, start, stop):
+        settle, step = settle_time(time, signal, before, begin, end, after, tolerance)
         if abs(step) < least_step:
             raise WaveformError(f"the step at {begin * 1e9:.1f} ns is {step * 1e3:.3f} mV, below {least_step * 1e3:.1f} mV: the integrator did not integrate")
         if worst is None or settle > worst[0]:
@@ -85,14 +97,14 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     print(f"settling: reading {options.waveform}", file=sys.stderr)
     try:
-        wave = read(options.waveform, ["time", "v(p2d)", "v(p2)", "v(x1p)", "v(x1n)"])
+        wave = read(options.waveform, ["time", "v(p1d)", "v(p2d)", "v(p2)", "v(x1p)", "v(x1n)"])
         signal = wave["v(x1p)"] - wave["v(x1n)"]
         results = []
         for case in options.case:
             parts = case.split(":")
             if len(parts) != 3:
                 raise WaveformError(f"case '{case}' is not NAME:START:STOP")
-            settle, step, begin = worst_case(wave["time"], signal, wave["v(p2d)"], wave["v(p2)"], options.vdd,
+            settle, step, begin = worst_case(wave["time"], signal, wave["v(p1d)"], wave["v(p2d)"], wave["v(p2)"], options.vdd,
                                              seconds(parts[1]), seconds(parts[2]), options.tolerance, options.least_step)
             results.append((parts[0], settle, step, begin))
     except WaveformError as error:

@@ -129,10 +129,14 @@ def test_density_command_fails_on_short_run(tmp_path):
 
 # Settling
 
-def integrating_phases(taus, steps, step=0.05e-9):
-    """P2D rising at n T + 130 ns, P2 falling at (n + 1) T, and x1 settling exponentially in each."""
+def integrating_phases(taus, steps, step=0.05e-9, reach=1.0):
+    """Clocks of period T: P1D falling at n T + 124 ns, P2 rising at n T + 127 ns, P2D rising at n T + 130 ns,
+    P2 falling at (n + 1) T, and x1 settling exponentially in each P2. Of each step, the share reach is
+    reached by the end of P2, and the rest arrives in the next P1."""
     count = len(taus)
     time = np.arange(0, (count + 1) * PERIOD, step)
+    phase = time % PERIOD
+    p1d = np.where((phase >= 3e-9) & (phase < 124e-9), VDD, 0.0)
     p2 = np.zeros_like(time)
     p2d = np.zeros_like(time)
     x1 = np.zeros_like(time)
@@ -143,73 +147,314 @@ def integrating_phases(taus, steps, step=0.05e-9):
         window = (time >= begin) & (time < end)
         p2[(time >= begin - 3e-9) & (time < end)] = VDD
         p2d[window] = VDD
-        x1[window] = level + jump * (1 - np.exp(-(time[window] - begin) / tau))
+        x1[window] = level + reach * jump * (1 - np.exp(-(time[window] - begin) / tau))
         level += jump
         x1[time >= end] = level
-    return time, p2d, p2, x1
+    return time, p1d, p2d, p2, x1
+
+
+def first_phase(time, p1d, p2d, p2):
+    return settling.phases(time, p1d, p2d, p2, VDD, 0, 2 * PERIOD)[0]
 
 
 def test_single_pole_settling_time():
     tau = 10e-9
-    time, p2d, p2, x1 = integrating_phases([tau], [30e-3])
-    held, begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
-    settle, step = settling.settle_time(time, x1, held, begin, end, 0.005)
+    time, p1d, p2d, p2, x1 = integrating_phases([tau], [30e-3])
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
     assert step == pytest.approx(30e-3, rel=1e-3)
     assert settle == pytest.approx(tau * np.log(200), rel=0.02)
 
 
 def test_negative_step_settles_alike():
-    time, p2d, p2, x1 = integrating_phases([10e-9], [-30e-3])
-    held, begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
-    settle, step = settling.settle_time(time, x1, held, begin, end, 0.005)
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [-30e-3])
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
     assert step < 0
     assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
 
 
 def test_worst_phase_in_either_order():
     for taus in ([5e-9, 15e-9], [15e-9, 5e-9]):
-        time, p2d, p2, x1 = integrating_phases(taus, [30e-3, -30e-3])
-        settle, _, _ = settling.worst_case(time, x1, p2d, p2, VDD, 0, 3 * PERIOD, 0.005, 5e-3)
+        time, p1d, p2d, p2, x1 = integrating_phases(taus, [30e-3, -30e-3])
+        settle, _, _ = settling.worst_case(time, x1, p1d, p2d, p2, VDD, 0, 3 * PERIOD, 0.005, 5e-3)
         assert settle == pytest.approx(15e-9 * np.log(200), rel=0.02)
 
 
-def test_timing_from_the_wrong_edge_would_show():
-    """Measured from P2D rising, not from P2 rising 3 ns earlier."""
-    time, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
-    held, begin, _ = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
+def test_timing_from_the_right_edges():
+    """Settling counts from P2D rising, not from P2 rising 3 ns earlier, and the holds sit 10 ns before P1D falls."""
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
+    before, begin, end, after = first_phase(time, p1d, p2d, p2)
     assert begin == pytest.approx(130e-9, abs=0.1e-9)
-    assert held == pytest.approx(127e-9, abs=0.1e-9)
+    assert end == pytest.approx(250e-9, abs=0.1e-9)
+    assert before == pytest.approx(114e-9, abs=0.1e-9)
+    assert after == pytest.approx(364e-9, abs=0.1e-9)
 
 
 def test_kick_through_the_integrating_capacitor_leaves_the_step_alone():
     """A jump at the DAC edge counts towards the settling time, never towards the step."""
-    time, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
     kick = (time >= 130e-9) & (time < 250e-9)
     x1 = x1 + kick * 26e-3 * np.exp(-(time - 130e-9) / 10e-9)
-    held, begin, end = settling.phases(time, p2d, p2, VDD, 0, 300e-9)[0]
-    settle, step = settling.settle_time(time, x1, held, begin, end, 0.005)
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
     assert step == pytest.approx(30e-3, rel=1e-3)
     assert settle == pytest.approx(10e-9 * np.log(4e-3 / 150e-6), rel=0.02)
 
 
+def test_kick_at_the_bottom_plate_edge_leaves_the_step_alone():
+    """A 5 mV kick from P1D falling until P2D rises lies after the held value, so the step stays 30 mV."""
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
+    x1 = x1 + ((time >= 124e-9) & (time < 130e-9)) * 5e-3
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    assert step == pytest.approx(30e-3, rel=1e-3)
+    assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
+
+
+def test_step_short_of_its_hold_value_reads_the_whole_phase():
+    """A step that is 1 % short when P2 ends, and completed only in the next P1, has not settled to 0.5 %."""
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3], reach=0.99)
+    before, begin, end, after = first_phase(time, p1d, p2d, p2)
+    settle, step = settling.settle_time(time, x1, before, begin, end, after, 0.005)
+    assert step == pytest.approx(30e-3, rel=1e-3)
+    assert settle == pytest.approx(end - settling.GUARD - begin, rel=1e-3)
+
+
+def test_injection_as_p2_falls_is_not_settling():
+    """The top-plate switch kicks x1 by 0.3 mV as P2 falls; the search ends 1 ns before that edge."""
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
+    x1 = x1 + ((time >= 249.5e-9) & (time < 260e-9)) * 0.3e-3
+    settle, _ = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
+
+
+def test_step_short_by_less_than_the_band_still_settles():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3], reach=0.998)
+    settle, _ = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    assert 10e-9 * np.log(200) < settle < 70e-9
+
+
 def test_no_step_fails():
-    time, p2d, p2, x1 = integrating_phases([10e-9], [0.1e-3])
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [0.1e-3])
     with pytest.raises(WaveformError, match="did not integrate"):
-        settling.worst_case(time, x1, p2d, p2, VDD, 0, 300e-9, 0.005, 5e-3)
+        settling.worst_case(time, x1, p1d, p2d, p2, VDD, 0, 2 * PERIOD, 0.005, 5e-3)
+
+
+def test_phase_without_next_hold_is_not_measured():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
+    with pytest.raises(WaveformError, match="no integrating phase"):
+        settling.phases(time, p1d, p2d, p2, VDD, 0, 300e-9)
+
+
+def settling_columns(time, p1d, p2d, p2, x1):
+    return {"time": time, "v(p1d)": p1d, "v(p2d)": p2d, "v(p2)": p2, "v(x1p)": 0.6 + x1 / 2, "v(x1n)": 0.6 - x1 / 2}
 
 
 def test_settling_command(tmp_path, capsys):
-    time, p2d, p2, x1 = integrating_phases([10e-9, 12e-9], [30e-3, -60e-3])
-    path = write(tmp_path / "wave.txt", {"time": time, "v(p2d)": p2d, "v(p2)": p2, "v(x1p)": 0.6 + x1 / 2, "v(x1n)": 0.6 - x1 / 2})
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:250n", "--case", "two:250n:500n"]) == 0
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9, 12e-9, 5e-9], [30e-3, -60e-3, 30e-3])
+    path = write(tmp_path / "wave.txt", settling_columns(time, p1d, p2d, p2, x1))
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:380n", "--case", "two:250n:630n"]) == 0
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.splitlines())
     assert float(figures["settle_one_ns"]) == pytest.approx(10 * np.log(200), rel=0.02)
     assert float(figures["step_two_mv"]) == pytest.approx(-60, rel=1e-3)
+    assert float(figures["settle_two_ns"]) == pytest.approx(12 * np.log(200), rel=0.02)
     assert printed.count("settle_ns = ") == 2
 
 
 def test_settling_command_fails_without_phases(tmp_path):
-    time, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
-    path = write(tmp_path / "wave.txt", {"time": time, "v(p2d)": 0 * p2d, "v(p2)": p2, "v(x1p)": x1, "v(x1n)": 0 * x1})
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:250n"]) == 1
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9, 10e-9], [30e-3, -30e-3])
+    path = write(tmp_path / "wave.txt", settling_columns(time, p1d, 0 * p2d, p2, x1))
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:500n"]) == 1
+
+
+def test_settling_command_fails_without_the_bottom_plate_phase(tmp_path):
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9, 10e-9], [30e-3, -30e-3])
+    columns = settling_columns(time, p1d, p2d, p2, x1)
+    del columns["v(p1d)"]
+    path = write(tmp_path / "wave.txt", columns)
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:500n"]) == 1
+
+
+# Drift per clock under a forced bit pattern
+
+def forced_pattern(bits, step_of, chopper_start=1, step=1e-9):
+    """Clocks of period T: CLK high for the first half, P1D falling 3 ns after CLK, the bit and CH changing
+    2 ns after CLK falls, and x1 taking in each integrating phase the step that step_of(n, bit, previous bit,
+    chopper) gives."""
+    count = len(bits)
+    time = np.arange(0, (count + 1) * PERIOD, step)
+    phase = time % PERIOD
+    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
+    clock[time < 1e-9] = 0.0
+    p1d = np.where((phase >= 2e-9) & (phase < PERIOD / 2 + 3e-9), VDD, 0.0)
+    y = np.zeros_like(time)
+    ch = np.zeros_like(time)
+    x1 = np.zeros_like(time)
+    level = 0.0
+    chopper = chopper_start
+    for number, bit in enumerate(bits):
+        start = number * PERIOD
+        chopper = -chopper if number else chopper
+        later = time >= start + PERIOD / 2 + 2e-9
+        y[later] = VDD if bit > 0 else 0.0
+        ch[time >= start] = VDD if chopper > 0 else 0.0
+        previous = bits[number - 1] if number else bits[0]
+        level += step_of(number, bit, previous, chopper)
+        x1[time >= start + PERIOD / 2 + 20e-9] = level
+    return {"time": time, "v(clk)": clock, "v(p1d)": p1d, "v(ch)": ch, "v(y)": y, "v(x1p)": 0.6 + x1 / 2, "v(x1n)": 0.6 - x1 / 2}
+
+
+def loop_step(offset=0.0, transition=0.0, chopper_term=0.0, dac=30e-3, inputs=None):
+    """x1 step of an integrator with an input, an offset, a charge per bit transition and a bit-chopper term."""
+    def step_of(number, bit, previous, chopper):
+        u = inputs[number] if inputs else 0.0
+        return u - bit * dac + offset + transition * (bit != previous) + chopper_term * bit * chopper
+    return step_of
+
+
+def run_offset(tmp_path, capsys, columns, arguments):
+    from measure import offset
+    path = write(tmp_path / "wave.txt", columns)
+    status = offset.main([str(path), "--vdd", str(VDD)] + arguments)
+    out = capsys.readouterr().out
+    return status, dict((name, float(value)) for name, value in (line.split(" = ") for line in out.splitlines()))
+
+
+ALTERNATING = [1, 0] * 3 + [0] + [1, 0] * 4 + [1, 1] + [0, 1] * 3
+ALTERNATING = [1 if bit else -1 for bit in ALTERNATING]
+
+
+def test_offset_of_both_chopper_phases(tmp_path, capsys):
+    columns = forced_pattern(ALTERNATING, loop_step(offset=7e-6, chopper_term=3e-6))
+    status, figures = run_offset(tmp_path, capsys, columns, ["--segment", "normal:a:2:6", "--segment", "normal:b:7:11"])
+    assert status == 0
+    assert figures["offset_normal_uv"] == pytest.approx(7.0, abs=1e-3)
+    assert abs(figures["chopper_normal_uv"]) == pytest.approx(3.0, abs=1e-3)
+    assert figures["drift_a_uv"] != pytest.approx(figures["drift_b_uv"], abs=1)
+
+
+def test_negative_offset_and_difference_in_both_orders(tmp_path, capsys):
+    def step_of(number, bit, previous, chopper):
+        return -bit * 30e-3 + (-5e-6 if number < 11 else 4e-6)
+    columns = forced_pattern(ALTERNATING, step_of)
+    segments = ["--segment", "normal:a:2:6", "--segment", "normal:b:7:11", "--segment", "cal:c:11:15", "--segment", "cal:d:17:21"]
+    status, figures = run_offset(tmp_path, capsys, columns, segments + ["--difference", "cal_error=cal-normal"])
+    assert status == 0
+    assert figures["offset_normal_uv"] == pytest.approx(-5.0, abs=1e-3)
+    assert figures["offset_cal_uv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["cal_error_signed_uv"] == pytest.approx(9.0, abs=1e-3)
+    assert figures["cal_error_uv"] == pytest.approx(9.0, abs=1e-3)
+    status, figures = run_offset(tmp_path, capsys, columns, segments + ["--difference", "cal_error=normal-cal"])
+    assert figures["cal_error_signed_uv"] == pytest.approx(-9.0, abs=1e-3)
+    assert figures["cal_error_uv"] == pytest.approx(9.0, abs=1e-3)
+
+
+PATTERNS = ([1, 0] * 4 + [0] + [1, 0] * 4 + [1] + [1, 1, 0, 1] * 2 + [0] + [1, 1, 1, 0] * 2
+            + [0] + [0, 0, 1, 0] * 2 + [1] + [0, 0, 0, 1] * 2 + [0])
+PATTERNS = [1 if bit else -1 for bit in PATTERNS]
+PATTERN_SEGMENTS = ["--segment", "pattern:a:2:8", "--segment", "pattern:b:9:17", "--segment", "pattern:c:18:26",
+                    "--segment", "pattern:d:27:35", "--segment", "pattern:e:36:44", "--segment", "pattern:f:45:53"]
+
+
+def pattern_inputs(bits, gain_error=0.0):
+    """Input that balances each pattern's mean bit: 0 for 10, +FS/2 for 1101 and 1110, -FS/2 for 0010 and 0001."""
+    inputs = []
+    for number in range(len(bits)):
+        if number < 18:
+            inputs.append(0.0)
+        elif number < 36:
+            inputs.append(15e-3 * (1 + gain_error))
+        else:
+            inputs.append(-15e-3 * (1 + gain_error))
+    return inputs
+
+
+def test_charge_per_transition_separated_from_offset_and_gain(tmp_path, capsys):
+    for transition in (-3e-6, 4e-6):
+        step_of = loop_step(offset=2e-6, transition=transition, chopper_term=1e-6, inputs=pattern_inputs(PATTERNS, 4e-4))
+        status, figures = run_offset(tmp_path, capsys, forced_pattern(PATTERNS, step_of), PATTERN_SEGMENTS)
+        assert status == 0
+        assert figures["transition_pattern_uv"] == pytest.approx(transition * 1e6, abs=1e-3)
+        assert figures["transition_error_uv"] == pytest.approx(abs(transition) * 1e6, abs=1e-3)
+        assert figures["offset_pattern_uv"] == pytest.approx(2.0, abs=1e-3)
+        assert figures["residual_pattern_uv"] < 1e-3
+
+
+def test_transition_error_is_the_worst_group_in_either_order(tmp_path, capsys):
+    bits = PATTERNS + PATTERNS
+    half = len(PATTERNS)
+    second = []
+    for text in PATTERN_SEGMENTS[1::2]:
+        _, name, first, last = text.split(":")
+        second += ["--segment", f"late:{name}2:{int(first) + half}:{int(last) + half}"]
+    for early, late in ((2e-6, 5e-6), (5e-6, 2e-6)):
+        def step_of(number, bit, previous, chopper):
+            transition = early if number < half else late
+            return (pattern_inputs(PATTERNS) * 2)[number] - bit * 30e-3 + transition * (bit != previous)
+        status, figures = run_offset(tmp_path, capsys, forced_pattern(bits, step_of), PATTERN_SEGMENTS + second)
+        assert status == 0
+        assert figures["transition_pattern_uv"] == pytest.approx(early * 1e6, abs=1e-3)
+        assert figures["transition_late_uv"] == pytest.approx(late * 1e6, abs=1e-3)
+        assert figures["transition_error_uv"] == pytest.approx(5.0, abs=1e-3)
+
+
+def test_pattern_and_complement_needed_to_separate_transition_from_gain(tmp_path, capsys):
+    step_of = loop_step(transition=4e-6, inputs=pattern_inputs(PATTERNS))
+    status, _ = run_offset(tmp_path, capsys, forced_pattern(PATTERNS, step_of), PATTERN_SEGMENTS[:8])
+    assert status == 1
+
+
+def test_segment_not_in_its_steady_state_fails(tmp_path, capsys):
+    columns = forced_pattern(ALTERNATING, loop_step())
+    status, _ = run_offset(tmp_path, capsys, columns, ["--segment", "normal:a:6:10", "--segment", "normal:b:11:15"])
+    assert status == 1
+
+
+def test_segment_past_the_run_fails(tmp_path, capsys):
+    columns = forced_pattern(ALTERNATING, loop_step())
+    status, _ = run_offset(tmp_path, capsys, columns, ["--segment", "normal:a:2:6", "--segment", "normal:b:20:40"])
+    assert status == 1
+
+
+def test_undecided_bit_fails(tmp_path, capsys):
+    columns = forced_pattern(ALTERNATING, loop_step())
+    columns["v(y)"] = np.full_like(columns["v(y)"], VDD / 2)
+    status, _ = run_offset(tmp_path, capsys, columns, ["--segment", "normal:a:2:6", "--segment", "normal:b:7:11"])
+    assert status == 1
+
+
+def test_garbled_segment_fails(tmp_path, capsys):
+    columns = forced_pattern(ALTERNATING, loop_step())
+    status, _ = run_offset(tmp_path, capsys, columns, ["--segment", "normal:a:2"])
+    assert status == 1
+
+
+def shunt_steps(values):
+    """Alternating bit, with each group of four clocks drifting by its own offset."""
+    def step_of(number, bit, previous, chopper):
+        return -bit * 30e-3 + values[min(number // 4, len(values) - 1)]
+    return step_of
+
+
+SHUNT_SEGMENTS = ["--segment", "zero:zero:4:8", "--segment", "plus:plus:8:12", "--segment", "minus:minus:12:16"]
+
+
+def test_worst_shift_in_either_order(tmp_path, capsys):
+    for plus, minus in ((3e-6, -7e-6), (-7e-6, 3e-6)):
+        columns = forced_pattern([1, -1] * 9, shunt_steps([0, 1e-6, plus, minus]))
+        status, figures = run_offset(tmp_path, capsys, columns, SHUNT_SEGMENTS + ["--difference", "shift=plus-zero,minus-zero"])
+        assert status == 0
+        assert figures["shift_uv"] == pytest.approx(8.0, abs=1e-3)
+        assert "shift_signed_uv" not in figures
+
+
+def test_difference_per_millivolt(tmp_path, capsys):
+    columns = forced_pattern([1, -1] * 9, shunt_steps([0, 1e-6, 4e-6, -2e-6]))
+    status, figures = run_offset(tmp_path, capsys, columns, SHUNT_SEGMENTS + ["--difference", "slope=minus-plus/30"])
+    assert status == 0
+    assert figures["slope_signed_uv"] == pytest.approx(-0.2, abs=1e-4)
+
+
+def test_difference_of_an_unknown_group_fails(tmp_path, capsys):
+    columns = forced_pattern([1, -1] * 9, shunt_steps([0, 1e-6, 4e-6, -2e-6]))
+    for text in ("shift=plus-absent", "shift=plus-zero/zero", "=plus-zero"):
+        status, _ = run_offset(tmp_path, capsys, columns, SHUNT_SEGMENTS + ["--difference", text])
+        assert status == 1
