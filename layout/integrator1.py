@@ -180,7 +180,7 @@ class Sheet:
 
     def stack(self, x, y, top):
         """Vias from a Metal2 track up to Metal5, or up to TopMetal2."""
-        self.via2(x, y)
+        self.square("Via2", x, y, CUT)
         self.square("Metal3", x, y, 0.4)
         self.square("Via3", x, y, CUT)
         self.square("Metal4", x, y, 0.4)
@@ -213,8 +213,8 @@ class Kit:
 
     def mos(self, kind, width, length, fingers):
         model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-        return self.cell("nmos" if kind == "n" else "pmos", model=model, w=f"{width:.4g}u",
-                         l=f"{length:g}u", ng=str(fingers))
+        return self.cell("nmos" if kind == "n" else "pmos", model=model, w=um(round(width, 4)),
+                         l=um(length), ng=str(fingers))
 
 
 def um(value):
@@ -265,7 +265,7 @@ def fingers(name, devices):
 class Block:
     """A cell built from rows with Metal2 tracks in the channels between them and Metal3 trunks at the sides."""
 
-    def __init__(self, layout, kit, name, devices, resistors, ports):
+    def __init__(self, layout, kit, name, devices, resistors, ports, capacitors=None):
         self.layout = layout
         self.kit = kit
         self.top = layout.create_cell(name)
@@ -273,14 +273,13 @@ class Block:
         self.name = name
         self.devices = devices
         self.resistors = resistors
+        self.capacitors = capacitors or {}
         self.ports = ports
         self.placed = {}
         self.rows = []
-        self.extra = []          # (channel, x, net) landings of stacks on tracks
-        self.points = {}         # net: [(x, y)] other places a trunk must reach
+        self.extra = []
+        self.points = {}
         self.trunk_x = {}
-
-    # rows
 
     def plan(self, row):
         index = len(self.rows)
@@ -290,11 +289,15 @@ class Block:
         x = 0.0
         x = self.tap(sheet, row, x, pins) + GAP
         for segment in row.segments:
-            if isinstance(segment, str):
+            if segment == "tap":
+                x = self.tap(sheet, row, x, pins) + GAP
+            elif isinstance(segment, str):
                 x = self.resistor(sheet, segment, x, pins) + GAP
             else:
                 x = self.segment(sheet, row, segment, x, pins) + GAP
         self.tap(sheet, row, x, pins)
+
+        # Cover a PMOS row with one NWell
         if row.kind == "p":
             area = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYER["Activ"]))).bbox()
             area = area.to_dtype(self.layout.dbu)
@@ -352,14 +355,15 @@ class Block:
         self.placed[name] = 1
         return x + frame.width()
 
-    # channels and placement
-
     def build(self, caps=(), pairs=(), trunks=None, base=0.0):
         """Place the rows, route them and place the capacitors that overlay them."""
+        # Reserve track landings for the capacitor stacks
         for name, channel, x in caps:
-            top, bottom, width, length = OTA1_CAP[name]
+            top, bottom, width, length = self.capacitors[name]
             self.extra.append((channel, x - width / 2 - 1.6, bottom))
             self.extra.append((channel, x + width / 2 + 2.8, top))
+
+        # Drop pins on nets that go nowhere else, such as a diffusion shared inside one segment
         counts = {}
         for entry in self.rows:
             for pin in entry["pins"]:
@@ -369,6 +373,7 @@ class Block:
         for entry in self.rows:
             entry["pins"] = [pin for pin in entry["pins"] if counts[pin[2]] > 1 or pin[2] in self.ports]
 
+        # List the tracks of each channel: source and drain nets of the row below, then gate nets of the row above
         channels = []
         for index in range(len(self.rows) + 1):
             below = self.rows[index - 1]["pins"] if index > 0 else []
@@ -380,6 +385,7 @@ class Block:
             channels.append([(net, "up") for net in up] + [(net, "middle") for net in middle]
                             + [(net, "down") for net in down])
 
+        # Stack channels and rows from the bottom up
         y = base
         self.tracks = {}
         self.channel_y = []
@@ -400,6 +406,7 @@ class Block:
                 y = end
         self.height = y
 
+        # Centre the rows on x = 0
         width = max(entry["cell"].dbbox().width() for entry in self.rows)
         self.left, self.right = -width / 2, width / 2
         for entry in self.rows:
@@ -407,7 +414,7 @@ class Block:
             entry["x"] = -frame.width() / 2 - frame.left
             self.sheet.place(entry["cell"], entry["x"], entry["y"])
 
-        # stubs from pins to tracks
+        # Draw stubs from pins up or down to their tracks
         spans = {}
         for index, entry in enumerate(self.rows):
             for x, y, net, side in entry["pins"]:
@@ -421,7 +428,7 @@ class Block:
             group = next(group for group in ("up", "middle", "down") if (channel, net, group) in self.tracks)
             spans.setdefault((channel, net, group), []).append(x)
 
-        # trunks for nets on more than one track
+        # Join the tracks of each net with a Metal3 trunk at the side
         trunk_nets = {}
         for key in spans:
             trunk_nets.setdefault(key[1], []).append(key)
@@ -442,6 +449,7 @@ class Block:
                 side = left if len(left) >= len(right) else right
                 self.trunk_x[net] = side.pop(0)
 
+        # Draw the tracks out to their trunks
         for key, xs in spans.items():
             net = key[1]
             y = self.tracks[key]
@@ -457,14 +465,14 @@ class Block:
             ys += [point[1] for point in self.points.get(net, [])]
             self.sheet.box("Metal3", x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(ys) + 0.145)
 
-        # ports
+        # Label each port on one of its tracks
         labelled = set()
         for key, xs in sorted(spans.items()):
             net = key[1]
             if net in self.ports and net not in labelled:
                 self.sheet.text("Metal2.text", min(xs), self.tracks[key], net)
                 labelled.add(net)
-        # ports with no track: a stub on the trunk's top end, or a lone stub above the cell
+        # Give ports without a track a stub on their trunk, or a lone stub above the cell
         spare = 0
         for net in self.ports:
             if net in labelled:
@@ -481,6 +489,8 @@ class Block:
                 self.sheet.box("Metal2", x - 0.3, y - WIRE / 2, x + 0.3, y + WIRE / 2)
             self.sheet.text("Metal2.text", x, y, net)
             labelled.add(net)
+
+        # Place the capacitors over the rows
         plates = []
         for name, channel, x in caps:
             plates.append(self.capacitor(name, channel, x))
@@ -489,7 +499,7 @@ class Block:
 
     def capacitor(self, name, channel, x):
         """A MIM capacitor centred on a channel: bottom plate stack at its left, top plate stack at its right."""
-        plate_net_top, plate_net_bottom, width, length = OTA1_CAP[name]
+        plate_net_top, plate_net_bottom, width, length = self.capacitors[name]
         low, high = self.channel_y[channel]
         y = (low + high) / 2 - length / 2
         cell = self.kit.cell("cmim", model="cap_cmim", w=um(width), l=um(length))
@@ -526,28 +536,37 @@ def check_counts(block, devices):
 
 
 def ota1(layout, kit):
-    d = OTA1_MOS
-    block = Block(layout, kit, "ota1", d, OTA1_RES, OTA1_PORTS)
+    devices = OTA1_MOS
+    block = Block(layout, kit, "ota1", devices, OTA1_RES, OTA1_PORTS, OTA1_CAP)
+
+    # Place the sinks, the cascodes with both choppers, and the input pair, all mirrored about x = 0
     for row in range(4):
-        block.plan(Row("n", [centroid("xmna", "xmnb", 4, row, d)]))
-    block.plan(Row("n", [fingers("xmc1a", d), ["xmk4", "xmk1", "xmk3", "xmk2"], fingers("xmc1b", d)]))
-    block.plan(Row("n", [fingers("xmc2a", d), ["xmi1", "xmi1", "xmi4", "xmi4"],
-                         ["xmi3", "xmi3", "xmi2", "xmi2"], fingers("xmc2b", d)]))
+        block.plan(Row("n", [centroid("xmna", "xmnb", 4, row, devices)]))
+    block.plan(Row("n", [fingers("xmc1a", devices), ["xmk4", "xmk1", "xmk3", "xmk2"], fingers("xmc1b", devices)]))
+    block.plan(Row("n", [fingers("xmc2a", devices), ["xmi1", "xmi1", "xmi4", "xmi4"],
+                         ["xmi3", "xmi3", "xmi2", "xmi2"], fingers("xmc2b", devices)]))
     for row in range(2):
-        block.plan(Row("p", [centroid("xma", "xmb", 2, row, d)], well="ps"))
-    block.plan(Row("p", [["~"] + fingers("xmt", d) + ["~"]]))
-    block.plan(Row("p", [["~"] + fingers("xmsa", d), ["xmb0"], fingers("xmsb", d) + ["~"]]))
-    block.plan(Row("p", [fingers("xmcpa", d), ["xmq1", "xmq1", "xmq4", "xmq4"],
-                         ["xmq2", "xmq2", "xmq3", "xmq3"], fingers("xmcpb", d)]))
+        block.plan(Row("p", [centroid("xma", "xmb", 2, row, devices)], well="ps"))
+
+    # Split the tail around a well tap, so that a longer tail still meets LU.a
+    tail = fingers("xmt", devices)
+    block.plan(Row("p", [["~"] + tail[:len(tail) // 2], "tap", tail[len(tail) // 2:] + ["~"]]))
+
+    # Place the PMOS sources, source chopper and cascodes, then bias and CMFB rows
+    block.plan(Row("p", [["~"] + fingers("xmsa", devices), ["xmb0"], fingers("xmsb", devices) + ["~"]]))
+    block.plan(Row("p", [fingers("xmcpa", devices), ["xmq1", "xmq1", "xmq4", "xmq4"],
+                         ["xmq2", "xmq2", "xmq3", "xmq3"], fingers("xmcpb", devices)]))
     block.plan(Row("p", [["xmp1"], ["xmp2", "xmp3"], ["xmpcd"], ["xmpcb"]]))
     block.plan(Row("p", [["xmr1p", "xmr3p", "xmr4p", "xmr2p"]]))
     block.plan(Row("n", [["xmr1n", "xmr3n", "xmr4n", "xmr2n"], ["xmr7", "xmr5", "xmr6", "xmr8"]]))
     block.plan(Row("n", ["xrc1", ["xmnr"], ["xmnrc"], ["xmnc1d"], ["xmnc2d"], ["xmn4"], "xrc2"]))
+
+    # Route, with each capacitor centred on a channel: (name, channel, x)
     caps = [("xcdb", 3, 0), ("xcdn1", 6, 0), ("xcdn2", 8, 0), ("xcdp", 10, 0),
             ("xcsp", 12, -9), ("xcsn", 12, 9), ("xcrp", 14, -9), ("xcrn", 14, 9)]
     block.build(caps=caps, pairs=[("fa", "fb"), ("ga", "gb"), ("sa", "sb"), ("ma", "mb"), ("da", "db"),
                                   ("qa", "qb"), ("OUTN", "OUTP"), ("INP", "INN"), ("CH", "CHB")])
-    check_counts(block, d)
+    check_counts(block, devices)
     check_counts(block, OTA1_RES)
     check_counts(block, OTA1_CAP)
     return block
@@ -571,11 +590,11 @@ def core_groups():
 
 
 def switchcap1(layout, kit):
-    d = SWITCHCAP1_MOS
-    block = Block(layout, kit, "switchcap1", d, {}, SWITCHCAP1_PORTS)
+    devices = SWITCHCAP1_MOS
+    block = Block(layout, kit, "switchcap1", devices, {}, SWITCHCAP1_PORTS)
     sheet = block.sheet
 
-    # capacitor array, below the switches
+    # Place the capacitor array below the switches
     grid = core_groups()
     units = len(grid) + 2
     span = (units - 1) * UNIT_PITCH + UNIT_CAP
@@ -605,6 +624,7 @@ def switchcap1(layout, kit):
     stack_y = y0 + span + 0.6 + 2.5
     unit = kit.cell("cmim", model="cap_cmim", w=um(UNIT_CAP), l=um(UNIT_CAP))
     top_reach, bottom_reach = {}, {}
+    top_strap = {}
     for (i, j), group in placement.items():
         x, y = x0 + j * UNIT_PITCH, y0 + i * UNIT_PITCH
         sheet.place(unit, x, y)
@@ -619,7 +639,7 @@ def switchcap1(layout, kit):
             sheet.square("Via4", centre_x - 3.5 + k, strap, CUT)
         bottom_reach.setdefault((i, bottom), []).append(centre_x)
 
-    # top plates: TopMetal2 straps, TopMetal1 trunks, then a stack down to Metal3
+    # Join the top plates with TopMetal2 straps and TopMetal1 trunks, then drop to Metal3
     for (i, net), xs in top_reach.items():
         y = y0 + i * UNIT_PITCH + UNIT_CAP / 2 + (top_slots.index(net) - 2) * 4.0
         x = trunks[net]
@@ -627,11 +647,10 @@ def switchcap1(layout, kit):
         high = max(x + 1.0, max(xs) + 5.0)
         sheet.box("TopMetal2", low, y - 1.0, high, y + 1.0)
         sheet.square("TopVia2", x, y, 0.9)
-        block.points.setdefault(net, []).append((x, stack_y))
-    for net in set(net for _, net in top_reach):
+        top_strap.setdefault(net, []).append(y)
+    for net, ys in top_strap.items():
         x = trunks[net]
-        ys = [y0 + i * UNIT_PITCH + UNIT_CAP / 2 + (top_slots.index(net) - 2) * 4.0
-              for (i, other) in top_reach if other == net]
+        block.points[net] = [(x, stack_y)]
         sheet.box("TopMetal1", x - 1.0, min(ys) - 1.0, x + 1.0, stack_y + 0.95)
         sheet.square("Metal3", x, stack_y, 0.4)
         sheet.square("Via3", x, stack_y, CUT)
@@ -641,7 +660,7 @@ def switchcap1(layout, kit):
         sheet.square("TopVia1", x, stack_y, 0.42)
         sheet.square("TopMetal1", x, stack_y, 1.9)
 
-    # bottom plates: Metal4 straps to Metal3 trunks
+    # Join the bottom plates with Metal4 straps to the Metal3 trunks
     for (i, net), xs in bottom_reach.items():
         y = y0 + i * UNIT_PITCH + UNIT_CAP / 2 + (bottom_slots.index(net) - 3) * 1.5
         x = trunks[net]
@@ -649,10 +668,10 @@ def switchcap1(layout, kit):
         sheet.square("Via3", x, y, CUT)
         block.points.setdefault(net, []).append((x, y))
 
-    # switches
-    block.plan(Row("n", [["xsinp", "xsinp", "xsbp", "xsbp", "xscal", "xscal"], fingers("xsxp", d),
-                         fingers("xsxn", d), ["xsinn", "xsinn", "xsbn", "xsbn"]]))
-    block.plan(Row("n", [fingers("xsgp", d), fingers("xsgn", d)]))
+    # Place the switch rows
+    block.plan(Row("n", [["xsinp", "xsinp", "xsbp", "xsbp", "xscal", "xscal"], fingers("xsxp", devices),
+                         fingers("xsxn", devices), ["xsinn", "xsinn", "xsbn", "xsbn"]]))
+    block.plan(Row("n", [fingers("xsgp", devices), fingers("xsgn", devices)]))
     block.plan(Row("n", [["xstp", "xstp", "xstn", "xstn"],
                          ["xsdpp", "xsdpn", "xsdpn", "xsdpp", "xsdnp", "xsdnn", "xsdnn", "xsdnp"],
                          ["xsdsh", "xsdsh"]]))
@@ -660,7 +679,7 @@ def switchcap1(layout, kit):
     block.plan(Row("p", [["xgsp2", "xgsp1", "xgcp1", "xgcp2"], ["xicalp"]]))
     block.build(trunks=trunks, base=stack_y + 2.0,
                 pairs=[("ip", "in"), ("INP", "INN"), ("VREFP", "VREFN"), ("DACP", "DACN")])
-    check_counts(block, d)
+    check_counts(block, devices)
     return block
 
 
