@@ -50,8 +50,8 @@ xmi3 INP CHB gb VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xmi4 INN CHB ga VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * Input pair and tail
-* 24 units, 120 uA; VSD 0.3 V at ss_cold leaves it saturated
-xmt ps IB1 VDD VDD sg13_lv_pmos w=168u l=1u ng=24
+* 28 units, 140 uA: settles the first integrator by 81 ns at ss_cold on the schematic, margin for extraction
+xmt ps IB1 VDD VDD sg13_lv_pmos w=196u l=1u ng=28
 * 384u/0.35u at 60 uA: gm/ID 25, gm 1.54 mS at tt, Cgg 0.44 pF; bulk on source for headroom
 xma fa ga ps ps sg13_lv_pmos w=384u l=0.35u ng=48
 xmb fb gb ps ps sg13_lv_pmos w=384u l=0.35u ng=48

@@ -59,18 +59,22 @@ def segment(holds, bits, chopper, first, last, name):
     previous = bits[first - 1:last - 1]
     return {
         "drift": (holds[last] - holds[first]) / (last - first),
+        "clock": (first + last) / 2,
         "transition": float(np.mean(pattern != previous)),
         "mean": float(np.mean(pattern)),
         "chopper": float(np.mean(pattern * chopper[first:last])),
     }
 
 
-def fit(segments, group):
-    """Least-squares drift = offset + sum of term times coefficient, over the terms that vary in the group.
+def fit(segments, group, trend=False):
+    """Least-squares drift = offset + sum of term times coefficient, over the terms that vary in the group,
+    and with trend a drift that grows linearly with the clock.
 
     A term that is the same in every segment folds into the offset. Terms that the segments cannot
     tell apart fail."""
     terms = [term for term in TERMS if np.ptp([item[term] for item in segments]) > 1e-9]
+    if trend:
+        terms.append("clock")
     matrix = np.column_stack([np.ones(len(segments))] + [[item[term] for item in segments] for term in terms])
     drift = np.array([item["drift"] for item in segments])
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
@@ -106,6 +110,7 @@ def main(arguments=None):
     parser.add_argument("waveform")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--segment", action="append", required=True, help="GROUP:NAME:FIRST:LAST, holds of clocks FIRST and LAST")
+    parser.add_argument("--trend", action="store_true", help="fit a drift that changes linearly with the clock")
     parser.add_argument("--difference", action="append", default=[], help="NAME=A-B[,C-D ...][/DIVISOR], the offset of group A less that of group B, the worst of several")
     options = parser.parse_args(arguments)
     print(f"offset: reading {options.waveform}", file=sys.stderr)
@@ -131,9 +136,11 @@ def main(arguments=None):
         offsets = {}
         transitions = []
         for group, items in groups.items():
-            solution, residual = fit(items, group)
+            solution, residual = fit(items, group, options.trend)
             offsets[group] = solution["offset"]
             printed.append((f"offset_{group}_uv", solution["offset"] * 1e6))
+            if "clock" in solution:
+                printed.append((f"trend_{group}_uv", solution["clock"] * 1e6))
             for term in TERMS:
                 if term in solution:
                     printed.append((f"{term}_{group}_uv", solution[term] * 1e6))

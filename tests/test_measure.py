@@ -458,3 +458,27 @@ def test_difference_of_an_unknown_group_fails(tmp_path, capsys):
     for text in ("shift=plus-absent", "shift=plus-zero/zero", "=plus-zero"):
         status, _ = run_offset(tmp_path, capsys, columns, SHUNT_SEGMENTS + ["--difference", text])
         assert status == 1
+
+
+SYMMETRIC = ([1, 0] * 3 + [1] + [1, 1, 0, 1] + [0, 0] + [0, 0, 1, 0] + [1, 1, 1, 0] + [1, 1] + [0, 0, 0, 1]
+             + [0, 0] + [1, 0, 1, 0] + [0])
+SYMMETRIC = [1 if bit else -1 for bit in SYMMETRIC]
+SYMMETRIC_SEGMENTS = ["--segment", "pattern:a:2:6", "--segment", "pattern:c:7:11", "--segment", "pattern:e:13:17",
+                      "--segment", "pattern:d:17:21", "--segment", "pattern:f:23:27", "--segment", "pattern:b:29:33"]
+
+
+def symmetric_inputs():
+    levels = [0.0] * 6 + [15e-3] * 6 + [-15e-3] * 5 + [15e-3] * 5 + [-15e-3] * 5 + [0.0] * 7
+    return levels
+
+
+def test_linear_drift_of_the_bias_does_not_read_as_transition_error(tmp_path, capsys):
+    def step_of(number, bit, previous, chopper):
+        return symmetric_inputs()[number] - bit * 30e-3 + 1e-6 + 0.2e-6 * number + 3e-6 * (bit != previous)
+    columns = forced_pattern(SYMMETRIC, step_of)
+    status, figures = run_offset(tmp_path, capsys, columns, SYMMETRIC_SEGMENTS + ["--trend"])
+    assert status == 0
+    assert figures["transition_error_uv"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["trend_pattern_uv"] == pytest.approx(0.2, abs=1e-4)
+    status, figures = run_offset(tmp_path, capsys, columns, SYMMETRIC_SEGMENTS)
+    assert figures["transition_error_uv"] != pytest.approx(3.0, abs=0.1)
