@@ -201,6 +201,9 @@ lsrvhr srvhr xotahr.cmfb 1G
 .nodeset v(xotahr.cmfb)={0.3+0.25*(1.2-vdd)} v(xotahr.fa)={0.17*vdd} v(xotahr.fb)={0.17*vdd} v(xotahr.ma)={0.3*vdd} v(xotahr.mb)={0.3*vdd}
 .nodeset v(xotahr.ps)={0.22*vdd+0.4} v(xotahr.da)={vdd-0.25} v(xotahr.db)={vdd-0.25} v(xotahr.qa)={vdd-0.26} v(xotahr.qb)={vdd-0.26}
 .nodeset v(xotahr.vbn)=0.32 v(xotahr.vcn1)=0.52 v(xotahr.vcn2)=0.68 v(xotahr.vcp)={vdd-0.78} v(ib1hr)={vdd-0.5}
+.nodeset v(xnethv.sump)={0.7*vdd} v(xnethv.sumn)={0.7*vdd} v(xnethv.x2p)={vdd/2} v(xnethv.x2n)={vdd/2} v(xnethv.xp2)={0.22*vdd} v(xnethv.xn2)={0.22*vdd}
+.nodeset v(xnethc.sump)={0.7*vdd} v(xnethc.sumn)={0.7*vdd} v(xnethc.x2p)={vdd/2} v(xnethc.x2n)={vdd/2} v(xnethc.xp2)={0.22*vdd} v(xnethc.xn2)={0.22*vdd}
+.nodeset v(xnetch.sump)={0.7*vdd} v(xnetch.sumn)={0.7*vdd} v(xnetch.x2p)={vdd/2} v(xnetch.x2n)={vdd/2} v(xnetch.xp2)={0.22*vdd} v(xnetch.xn2)={0.22*vdd}
 
 .control
 set noaskquit
@@ -228,6 +231,16 @@ repeat 2
   set cmok = 0
   if abs(out_cm_error_mv) lt 10
     set cmok = 1
+  end
+
+  * Print failing figures for a chopper state whose common mode is off, because
+  * otherwise the other state's figures would pass the rows alone.
+  if $cmok = 0
+    echo "common mode more than 10 mV off VCMO, so this chopper state's figures are printed as 0"
+    echo "gain_db = 0"
+    echo "phase_margin_deg = 0"
+    echo "hold_phase_margin_deg = 0"
+    echo "cm_phase_margin_deg = 0"
   end
 
   * own DC gain at the pins
