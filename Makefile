@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup modulator test pytest signoff pending switch-ron crossings clean
+.PHONY: setup modulator test pytest signoff pending switch-ron crossings common-mode clean
 
 # Install the Python packages that the measurements import
 setup:
@@ -40,6 +40,11 @@ switch-ron:
 CROSSING_BENCHES := bias_startup ota1_loop ota2_loop comparator_decision clockgen_phases integrator1_step integrator2_step summer_weights
 crossings: setup
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_cold_bcs,ff_hot_lowv,ff_hot_wcs --out build/crossings -j $(JOBS)
+
+# First-integrator benches at both ends of the input common-mode range, every corner
+COMMON_MODE_BENCHES := integrator1_offset integrator1_step integrator1_cal
+common-mode: setup
+	$(SIGNOFF) sim signoff/seishuntmod.toml $(COMMON_MODE_BENCHES) --corner tt,ss_cold,ff_hot --at vcm=-0.1,0.1 --samples 0 --out build/common_mode -j $(JOBS)
 
 clean:
 	rm -rf build

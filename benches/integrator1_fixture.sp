@@ -42,6 +42,10 @@ xsum inp inn x1p x1n x2p x2n vcmc cal sump sumn p1 p1b p2 p2b vdd 0 summer
 xcmp sump sumn latch yc ycb doutc vdd 0 comparator
 cdout doutc 0 25f
 
+* Shunt every node with 1 Tohm (1 pA per volt), because without it ngspice stops at a CLK edge at
+* ff_hot with 'timestep too small' on vdd.
+.options rshunt=1e12
+
 * operating point with both integrators reset
 xop1 xint1.xp xint1.xn x1p x1n vcmi vcmo xint1.xota.cmfb xint1.xota.vbn opstart
 xop2 xint2.xp xint2.xn x2p x2n vcmi vcmo xint2.xota.cmfb xint2.xota.vbn opstart

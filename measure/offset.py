@@ -60,21 +60,25 @@ def segment(holds, bits, chopper, first, last, name):
     return {
         "drift": (holds[last] - holds[first]) / (last - first),
         "clock": (first + last) / 2,
+        "level": float(np.mean(0.5 * (holds[first:last] + holds[first + 1:last + 1]))),
         "transition": float(np.mean(pattern != previous)),
         "mean": float(np.mean(pattern)),
         "chopper": float(np.mean(pattern * chopper[first:last])),
     }
 
 
-def fit(segments, group, trend=False):
+def fit(segments, group, trend=False, level=False):
     """Least-squares drift = offset + sum of term times coefficient, over the terms that vary in the group,
-    and with trend a drift that grows linearly with the clock.
+    with trend a drift that grows linearly with the clock, and with level a leak in proportion to the
+    mean x1 of the segment (the integrator's finite gain).
 
     A term that is the same in every segment folds into the offset. Terms that the segments cannot
     tell apart fail."""
     terms = [term for term in TERMS if np.ptp([item[term] for item in segments]) > 1e-9]
     if trend:
         terms.append("clock")
+    if level:
+        terms.append("level")
     matrix = np.column_stack([np.ones(len(segments))] + [[item[term] for item in segments] for term in terms])
     drift = np.array([item["drift"] for item in segments])
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
@@ -111,6 +115,7 @@ def main(arguments=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--segment", action="append", required=True, help="GROUP:NAME:FIRST:LAST, holds of clocks FIRST and LAST")
     parser.add_argument("--trend", action="store_true", help="fit a drift that changes linearly with the clock")
+    parser.add_argument("--level", action="store_true", help="fit a leak in proportion to the mean x1 of each segment")
     parser.add_argument("--difference", action="append", default=[], help="NAME=A-B[,C-D ...][/DIVISOR], the offset of group A less that of group B, the worst of several")
     options = parser.parse_args(arguments)
     print(f"offset: reading {options.waveform}", file=sys.stderr)
@@ -131,16 +136,19 @@ def main(arguments=None):
             item = segment(holds, bits, chopper, int(parts[2]), int(parts[3]), parts[1])
             groups.setdefault(parts[0], []).append(item)
             print(f"offset: {parts[1]}: drift {item['drift'] * 1e6:.3f} uV a clock, transitions {item['transition']:.2f}, "
-                  f"mean bit {item['mean']:+.2f}, chopper correlation {item['chopper']:+.2f}", file=sys.stderr)
+                  f"mean bit {item['mean']:+.2f}, chopper correlation {item['chopper']:+.2f}, "
+                  f"mean x1 {item['level'] * 1e3:+.2f} mV", file=sys.stderr)
             printed.append((f"drift_{parts[1]}_uv", item["drift"] * 1e6))
         offsets = {}
         transitions = []
         for group, items in groups.items():
-            solution, residual = fit(items, group, options.trend)
+            solution, residual = fit(items, group, options.trend, options.level)
             offsets[group] = solution["offset"]
             printed.append((f"offset_{group}_uv", solution["offset"] * 1e6))
             if "clock" in solution:
                 printed.append((f"trend_{group}_uv", solution["clock"] * 1e6))
+            if "level" in solution:
+                printed.append((f"leak_{group}_ppm", solution["level"] * 1e6))
             for term in TERMS:
                 if term in solution:
                     printed.append((f"{term}_{group}_uv", solution[term] * 1e6))

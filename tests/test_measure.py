@@ -482,3 +482,19 @@ def test_linear_drift_of_the_bias_does_not_read_as_transition_error(tmp_path, ca
     assert figures["trend_pattern_uv"] == pytest.approx(0.2, abs=1e-4)
     status, figures = run_offset(tmp_path, capsys, columns, SYMMETRIC_SEGMENTS)
     assert figures["transition_error_uv"] != pytest.approx(3.0, abs=0.1)
+
+
+def test_leak_of_a_finite_gain_does_not_read_as_transition_error(tmp_path, capsys):
+    """The integrator leaks 2e-4 of x1 each clock; fitted, the transition error comes out as planted."""
+    state = {"x1": 0.0}
+
+    def step_of(number, bit, previous, chopper):
+        step = (symmetric_inputs() + [0.0] * 5)[number] - bit * 30e-3 + 1e-6 + 0.1e-6 * number + 3e-6 * (bit != previous) - 2e-4 * state["x1"]
+        state["x1"] += step
+        return step
+    columns = forced_pattern(SYMMETRIC + [1, 1, -1, -1, 1], step_of)
+    segments = SYMMETRIC_SEGMENTS + ["--segment", "pattern:g:34:38", "--trend", "--level"]
+    status, figures = run_offset(tmp_path, capsys, columns, segments)
+    assert status == 0
+    assert figures["leak_pattern_ppm"] == pytest.approx(-200, rel=0.05)
+    assert figures["transition_error_uv"] == pytest.approx(3.0, abs=0.2)
