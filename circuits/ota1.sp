@@ -52,12 +52,12 @@ xmi4 INN CHB ga VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * Input pair and tail
 * 28 units, 140 uA: settles the first integrator by 81 ns at ss_cold on the schematic, margin for extraction
 xmt ps IB1 VDD VDD sg13_lv_pmos w=196u l=1u ng=28
-* 384u/0.35u at 60 uA: gm/ID 25, gm 1.54 mS at tt, Cgg 0.44 pF; bulk on source for headroom
+* 384u/0.35u at 70 uA: gm/ID near 25 in weak inversion, Cgg 0.44 pF; bulk on source for headroom
 xma fa ga ps ps sg13_lv_pmos w=384u l=0.35u ng=48
 xmb fb gb ps ps sg13_lv_pmos w=384u l=0.35u ng=48
 
 * NMOS sinks, gates on the CMFB node
-* 80u/2u at 75 uA: VDSAT 0.145 V against 0.2 V at the folding node; L 2 um keeps gds at 43 uS,
+* 80u/2u at 85 uA: VDSAT near 0.15 V against 0.2 V at the folding node; L 2 um keeps gds low,
 * so 88% of the pair's signal current reaches the cascode
 xmna fa cmfb VSS VSS sg13_lv_nmos w=80u l=2u ng=32
 xmnb fb cmfb VSS VSS sg13_lv_nmos w=80u l=2u ng=32
@@ -83,7 +83,7 @@ xmsa da IB1 VDD VDD sg13_lv_pmos w=21u l=1u ng=3
 xmsb db IB1 VDD VDD sg13_lv_pmos w=21u l=1u ng=3
 
 * Source chopper
-* 10u/0.13u PMOS: 715 ohm at ss_cold (make switch-ron), about a seventh of the PMOS cascode's 1/gm
+* 10u/0.13u PMOS: 709 ohm at ss_cold (make switch-ron), about a seventh of the PMOS cascode's 1/gm
 xmq1 da CHB qa VDD sg13_lv_pmos w=10u l=0.13u ng=2
 xmq2 db CHB qb VDD sg13_lv_pmos w=10u l=0.13u ng=2
 xmq3 da CH qb VDD sg13_lv_pmos w=10u l=0.13u ng=2

@@ -52,10 +52,15 @@ Delays too long at ss_cold
    with 50 fF for the delayed phases) were retuned and the drivers enlarged.
 
 Current above the budget
-   The clock generator draws 16.9 µA at tt against 12 µA planned
-   (``clockgen_phases``, schematic). Charging the estimated switch-gate loads
-   alone (about 2.8 pF a clock) takes 13.3 µA at 1.2 V and 4 MHz, so the plan
-   underestimated the loads. The whole modulator still fits the 220 µA row.
+   The clock generator's testbench drew 16.9 µA at tt against 12 µA
+   planned, with every phase line loaded by 0.2 pF to 0.4 pF. Summed from
+   the netlists as the gate charge over a full swing at tt, the real loads
+   are smaller: 218 fF on P2 (198 fF of it the two 80 µm top-plate
+   switches), 129 fF on P1D, 126 fF on P2D, 76 fF on P1 and 25 fF to 67 fF
+   on the other lines. The review's estimate of 0.55 pF to 0.65 pF on P2 is
+   not borne out by that sum. With these loads ``clockgen_phases`` draws
+   7.3 µA at tt, 6.6 µA at ss_cold and 9.0 µA at ff_hot, and the non-overlap
+   is 4.60 ns, 6.38 ns and 3.56 ns (schematic).
 
 First OTA
 ---------
@@ -194,9 +199,9 @@ range at ss_cold, with its gate fully on. The recorded worst values are:
    * - ota1 folding-node chopper, NMOS 5 µm
      - 0.1 V to 0.3 V
      - 429 Ω
-   * - ota1 source chopper, PMOS 10 µm
+   * - ota1 source chopper, PMOS 10 µm, two fingers
      - VDD − 0.3 V to VDD − 0.1 V
-     - 715 Ω
+     - 709 Ω
    * - CMFB gate, 1 µm / 2 µm, L 1 µm
      - 0.4 V to 0.8 V
      - 22.2 kΩ
@@ -220,26 +225,65 @@ Every time constant with its capacitor stays below 20 ns against about
 115 ns of phase, and the switches in the settling path of the first
 integrator (top plate, bottom plate to VSS) add 0.8 ns with C_S1.
 
-Calibration with the shunt loaded
----------------------------------
+Calibration tie
+---------------
 
-Offset word moves with the shunt voltage
-   ``benches/integrator1_cal.sp`` holds CAL high, forces the same
-   alternating bit, and compares the drift of x1 per clock over 16 clocks
-   with the shunt at 0, +30 mV and −30 mV (applied as ±15 mV on each input
-   around ground). The drift moved by 7.6 µV to 8.9 µV per clock over the
-   three corners, against the project's own limit of 6 µV
-   (``cal_input_short``, schematic). Two diagnostic runs at tt located the
-   cause. With the INP pin of switchcap1 tied to INN, the shift stayed at
-   7.6 µV, and with the summer's INP tied to INN it also stayed at 7.6 µV.
-   So the T-switch works, and INP does not leak into the offset word. The
-   shift comes from the common mode of the sampled input, which in
-   calibration is INN rather than the mid-point of INP and INN. The chopped
-   first integrator has a residual offset of about 10 µV at tt that moves
-   by about 0.5 µV per mV of input common mode. This is open and stands in
-   ``signoff/pending``. With INN tied to the ground side of the shunt, as a
-   low-side shunt is normally connected, the calibration common mode does
-   not move with the current.
+Calibration stored a different offset from the one in operation
+   In calibration both plates of C_S1 must sample INN. The first cut tied
+   the middle node of the INP T-switch to INN through a static 4 µm device,
+   while the INN plate sampled through a 16 µm switch clocked by P1D, so the
+   two plates saw different impedance and charge injection. A review run at
+   ss_cold found the drift of x1 at 24.3 µV a clock with CAL high against
+   5.5 µV with CAL low. The tie is now a replica of the INN half, 16 µm with
+   two fingers, clocked by P1D AND CAL through the same NOR gate as the INP
+   half, in switchcap1 and in the summer's C_U path (1 µm, clocked by P1
+   AND CAL). ``integrator1_offset`` (schematic) gives a calibration error
+   of 0.60 µV at tt and 1.76 µV at ss_cold.
+
+Offset word moving with the shunt voltage
+   The first ``integrator1_cal`` run found the drift in calibration moving
+   by 7.6 µV to 8.9 µV when the shunt went from 0 to ±30 mV around ground,
+   against the project's limit of 6 µV. With the replica tie and the
+   benches started from an operating point, the same row reads 0.58 µV,
+   1.45 µV and 0.55 µV at tt, ss_cold and ff_hot, and the low-side
+   connection (INN on ground) 0.74 µV, 2.00 µV and 1.97 µV (schematic).
+   The drift in calibration moves by 0.011 µV to 0.029 µV per mV of INN.
+   The runs do not separate the share of the tie from that of the slow
+   drift of the bias described below, which the first bench, started from a
+   supply ramp and reading four segments of 16 clocks in turn, took in.
+
+First integrator
+----------------
+
+Settling read from hold to hold
+   The settling measurement took its final value 1 ns before P2 falls.
+   Read against x1 held in the next P1, as the integrated charge is, the
+   full-scale case at ss_cold took 88.4 ns with the 24-unit tail
+   (``integrator1_step``, schematic), against the 85 ns that leaves margin
+   for the drawn core. The top-plate switch kicks x1 by about 0.33 mV as P2
+   falls, so the search ends 1 ns before that edge, and a phase still
+   outside the band there reads as unsettled. The tail grew from 24 to 28
+   units (140 µA at tt), which settles the full-scale case in 80.6 ns at
+   ss_cold. A 26-unit tail gave 84.3 ns.
+
+Leak of the integrator
+   The drift of x1 under a forced bit depends on the mean level of x1, by
+   about −860 ppm of x1 a clock at tt, −470 ppm at ss_cold and −910 ppm at
+   ff_hot (``integrator1_transition``, schematic). The first fit of the
+   charge per bit transition left this out, and read 13.1 µV at ss_cold
+   because the patterns sat at different mean levels of x1. Fitted as a
+   term of its own, the charge per transition is 1.6 µV, 2.4 µV and 1.3 µV
+   at tt, ss_cold and ff_hot. Repeated bits that move the chopper phase
+   in ``integrator1_offset`` alternate between 0 and 1, so that both modes
+   see the same mean x1.
+
+Slow drift of the bias after the operating point
+   After the operating point, VCMI and VCMO move by several mV over more
+   than 10 µs at ss_cold, because the C_S1 and C_S2 top plates dump charge
+   on them every clock through the rppd divider, and the drift of x1 moves
+   with them by up to 0.15 µV a clock per clock. The benches order their
+   segments so that a linear drift cancels (normal, calibration,
+   calibration, normal), and the bit-pattern bench fits it as a term.
 
 Testbenches
 -----------
@@ -260,6 +304,22 @@ Time step too small on the supply node
    in 256, and the third was stopped unfinished because it ran at half the
    speed. ``benches/modulator_dc.sp`` now sets ``rshunt`` to 1e12, which
    loads each node with 1 pA per volt.
+
+Operating point of the switched-capacitor benches
+   The transient benches of the first integrator start from an operating
+   point, with bench-only DC paths for the virtual grounds and the CMFB
+   nodes. Through 1 GH inductors, these paths carried the 3.9 nA of gate
+   leakage of ota1's input pair found at the operating point on into the
+   transient as a fixed current into each virtual ground. The paths are now
+   switches that open 1 ns into the transient. A CLK edge at t = 0 stopped
+   the first step with 'timestep too small', so CLK starts 10 ns in, and
+   the first-integrator benches shunt every node with 1 TΩ as the whole
+   modulator does, because ``integrator1_offset`` stopped at a CLK edge at
+   ff_hot without it.
+
+CPU time missing from the logs
+   ``rusage totanalysis`` prints nothing in ngspice 45. Every deck prints
+   its analysis time with ``rusage time``.
 
 Measure results not visible to the control section
    Results of ``.meas`` lines in the netlist were printed but could not be

@@ -4,7 +4,8 @@ Design review
 The plan of the modulator was reviewed against its specification before any
 design work, by reading and hand calculation, with one single-device ``.noise``
 run for the first finding. A second review of the plan added two cases
-(C1 and C2). The table keeps each failing case, its severity, the fix and the
+(C1 and C2). The first transistor-level cut was then reviewed by reading its
+netlists and benches and by short variant runs, which gave cases R1 to R10. The table keeps each failing case, its severity, the fix and the
 test or run that covers it. Where the covering part is not built yet, the
 item stands in ``signoff/pending`` and the table says so.
 
@@ -140,7 +141,83 @@ item stands in ``signoff/pending`` and the table says so.
      - The INP half of the T-switch closes only on P1D and NOT CAL.
      - ``cal_input_short`` (``benches/integrator1_cal.sp``, every corner):
        the drift of x1 per clock in calibration must move by at most 6 µV
-       when the shunt goes from 0 to ±30 mV. The row is missed by 1.6 µV to
-       2.9 µV. The T-switch holds, and the shift comes from the common mode
-       of the calibration sample (see the design notes), so the row stands
-       in ``signoff/pending``.
+       when the shunt goes from 0 to ±30 mV.
+   * - R1
+     - At ss_cold, inputs at 0 V, x1 drifted 24.3 µV a clock with CAL high
+       and 5.5 µV with CAL low, because the INP plate was tied to INN
+       through a static 4 µm device and the INN plate sampled through a
+       16 µm P1D switch. Calibration would store 18.8 µV of error.
+     - blocking
+     - The tie is a replica of the INN half, clocked by P1D AND CAL, in
+       switchcap1 and in the summer's C_U path.
+     - ``cal_error`` on ``benches/integrator1_offset.sp`` at every corner,
+       and ``cal_error_mismatch`` in 10 fixed-seed mismatch samples at tt.
+   * - R2
+     - The drift in calibration followed settling speed with the bit
+       alternating in step with the chopper. An error per bit transition E
+       gives a second harmonic of about 0.30 E for a −3 dBFS tone.
+     - blocking
+     - Settling margin (R3). The drift is measured for the patterns 10,
+       1101, 1110, their complements and 1100, and fitted for the offset,
+       E, the mean bit, the bit-chopper correlation, the integrator leak and
+       a slow drift of the bias.
+     - ``transition_error`` on ``benches/integrator1_transition.sp`` at
+       every corner, E at most 4 µV.
+   * - R3
+     - The settling measurement took its final value 1 ns before P2 falls
+       and its initial value inside the P1D transient.
+     - serious
+     - Both values are read from x1 held 10 ns before P1D falls, in the
+       clock of the phase and in the next one. The ota1 tail grew to 28
+       units for settling within 85 ns at ss_cold on the schematic.
+     - Tests of ``measure/settling.py`` (a step short of its held value, a
+       kick at P1D and at P2 falling); ``integrator1_settling`` and the
+       project row ``integrator1_settling_margin`` at ss_cold.
+   * - R4
+     - ``bias_startup`` printed a figure only for a ramp whose core
+       started, so the other ramp passed the row alone.
+     - serious
+     - A ramp whose core never starts prints the run length.
+     - ``bias_startup``; the planted fault ``startup_disconnected``.
+   * - R5
+     - The hold-phase loop network was an ideal 1 pF and 200 fF, where the
+       next stage sits behind 7 kΩ to 19 kΩ switches.
+     - minor
+     - The hold-phase networks load the OTAs with the real next stage.
+     - ``ota1_loop`` and ``ota2_loop``.
+   * - R6
+     - No transient ran at ±0.1 V of input common mode, where at ff_hot the
+       VSS tie of each bottom plate leaks 258 nA with its plate at −0.1 V.
+     - serious
+     - The first-integrator benches take the input common mode as the
+       parameter ``vcm``.
+     - ``make common-mode``: ``integrator1_offset``, ``integrator1_step``
+       and ``integrator1_cal`` at −0.1 V and 0.1 V at every corner, results
+       in the design notes.
+   * - R7
+     - Smaller slips: the clock generator's phase loads, three ota1 switch
+       comments, two bias-current comments, the source chopper swept at one
+       finger, and an inverter in switchcap1 that drove nothing.
+     - minor
+     - Phase loads in ``clockgen_phases`` summed from the netlists, the
+       comments mended, the sweep at two fingers, and the inverter now
+       drives the calibration tie's gate.
+     - ``clockgen_phases``; ``make switch-ron``.
+   * - R8
+     - With the shunt loaded during calibration both plates sample INN, so
+       the offset moves with the common mode of INN.
+     - minor
+     - ``cal_input_short`` is kept, and the low-side connection (INN on
+       ground, INP at 0 and ±30 mV, CAL high) is a row of its own. The bench
+       prints the drift's change per mV of INN in calibration
+       (``cm_per_mv_cal_uv``).
+     - ``cal_input_short`` and ``low_side_shift`` on
+       ``benches/integrator1_cal.sp``; the model and datasheet items stay
+       pending with the model.
+   * - R9
+     - The whole-modulator run costs 35 to 40 CPU minutes a corner, and the
+       finished design at first-cut bench lengths would need about 400.
+     - serious
+     - The first-integrator benches start from an operating point and last
+       4 µs to 9.5 µs. Every deck prints its analysis time.
+     - CPU table in the README.
