@@ -66,5 +66,6 @@ foreach ramp f s
   echo "vcmo = $&vcmoend"
   echo "vcmc = $&vcmcend"
 end
+rusage time
 .endc
 .end

@@ -43,5 +43,6 @@ option numdgt=10
 save v(clk) v(dout) i(vdd)
 run
 wrdata modulator_dc.txt v(clk) v(dout) i(vdd)
+rusage time
 .endc
 .end

@@ -303,5 +303,6 @@ repeat 2
     reset
   end
 end
+rusage time
 .endc
 .end

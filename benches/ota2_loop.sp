@@ -229,5 +229,6 @@ if $cmok = 1
     end
   end
 end
+rusage time
 .endc
 .end

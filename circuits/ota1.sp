@@ -4,8 +4,8 @@
 * Local bias from IB1
 * 7u/1u diode at 5 uA: the unit of every PMOS mirror below
 xmb0 IB1 IB1 VDD VDD sg13_lv_pmos w=7u l=1u ng=1
-* 2.34 uA, one sink finger's share; 0.93 of the unit ratio because its VSD is 0.4 V above the diode's
-xmp1 vbn IB1 VDD VDD sg13_lv_pmos w=3.06u l=1u ng=1
+* 2.66 uA, one sink finger's share of 85 uA; 0.93 of the unit ratio because its VSD is 0.4 V above the diode's
+xmp1 vbn IB1 VDD VDD sg13_lv_pmos w=3.46u l=1u ng=1
 * one 2.5 um finger of the 32-finger sink: CMFB reference at the sink's current density
 xmnr xr vbn VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1
 * 6u/0.5u: first cascode at the same density, so xr sits at the folding-node voltage
@@ -22,7 +22,7 @@ xmp3 vcn2 IB1 VDD VDD sg13_lv_pmos w=1.75u l=1u ng=1
 xmnc2d vcn2 vcn2 yc2 VSS sg13_lv_nmos w=1.67u l=1u ng=1
 * 259 kohm rppd: puts the node between the NMOS cascodes near 0.35 V
 xrc2 yc2 VSS VSS rppd w=0.5u l=25.5u b=18
-* half a sink-replica finger: 1.2 uA for the PMOS cascode gate
+* half a sink-replica finger: 1.33 uA for the PMOS cascode gate
 xmn4 vcp vbn VSS VSS sg13_lv_nmos w=1.25u l=2u ng=1
 * PMOS cascode at the same density as xmcpa
 xmpcd vcp vcp ycp VDD sg13_lv_pmos w=1.6u l=1u ng=1
