@@ -20,7 +20,7 @@ OTA1_MOS = {
     "xmi2": ("n", "INN", "CH", "gb", "VSS", 10, 0.13, 2),
     "xmi3": ("n", "INP", "CHB", "gb", "VSS", 10, 0.13, 2),
     "xmi4": ("n", "INN", "CHB", "ga", "VSS", 10, 0.13, 2),
-    "xmt": ("p", "ps", "IB1", "VDD", "VDD", 168, 1, 24),
+    "xmt": ("p", "ps", "IB1", "VDD", "VDD", 196, 1, 28),
     "xma": ("p", "fa", "ga", "ps", "ps", 384, 0.35, 48),
     "xmb": ("p", "fb", "gb", "ps", "ps", 384, 0.35, 48),
     "xmna": ("n", "fa", "cmfb", "VSS", "VSS", 80, 2, 32),
@@ -668,14 +668,13 @@ def switchcap1(layout, kit):
         sheet.square("Via3", x, y, CUT)
         block.points.setdefault(net, []).append((x, y))
 
-    # Place the switch rows
+    # Place the switch rows, P halves on the left
     block.plan(Row("n", [["xsinp", "xsinp", "xsbp", "xsbp", "xscal", "xscal"], fingers("xsxp", devices),
-                         fingers("xsxn", devices), ["xsinn", "xsinn", "xsbn", "xsbn"]]))
-    block.plan(Row("n", [fingers("xsgp", devices), fingers("xsgn", devices)]))
+                         fingers("xsgp", devices), fingers("xsgn", devices), fingers("xsxn", devices),
+                         ["xsinn", "xsinn", "xsbn", "xsbn"]]))
     block.plan(Row("n", [["xstp", "xstp", "xstn", "xstn"],
                          ["xsdpp", "xsdpn", "xsdpn", "xsdpp", "xsdnp", "xsdnn", "xsdnn", "xsdnp"],
-                         ["xsdsh", "xsdsh"]]))
-    block.plan(Row("n", [["xgsn1", "xgsn2", "xgcn1", "xgcn2"], ["xicaln"]]))
+                         ["xsdsh", "xsdsh"], ["xgsn1", "xgsn2", "xgcn1", "xgcn2"], ["xicaln"]]))
     block.plan(Row("p", [["xgsp2", "xgsp1", "xgcp1", "xgcp2"], ["xicalp"]]))
     block.build(trunks=trunks, base=stack_y + 2.0,
                 pairs=[("ip", "in"), ("INP", "INN"), ("VREFP", "VREFN"), ("DACP", "DACN")])
