@@ -6,7 +6,7 @@ import klayout.db as db
 # ota1 transistors: type, drain, gate, source, body, total width (um), length (um), fingers
 OTA1_MOS = {
     "xmb0": ("p", "IB1", "IB1", "VDD", "VDD", 7, 1, 1),
-    "xmp1": ("p", "vbn", "IB1", "VDD", "VDD", 3.06, 1, 1),
+    "xmp1": ("p", "vbn", "IB1", "VDD", "VDD", 3.46, 1, 1),
     "xmnr": ("n", "xr", "vbn", "VSS", "VSS", 2.5, 2, 1),
     "xmnrc": ("n", "vbn", "vcn1", "xr", "VSS", 6, 0.5, 1),
     "xmp2": ("p", "vcn1", "IB1", "VDD", "VDD", 1.75, 1, 1),
