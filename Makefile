@@ -22,7 +22,7 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@for config in $(CHECKED); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -49,12 +49,11 @@ common-mode: setup
 clean:
 	rm -rf build
 
-# First-integrator layout, with schematic copies for LVS that leave out the estimated wire loads
+# First-integrator layout (GDS in build/layout, never committed)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: layout layout-plot
 layout:
 	mkdir -p build/layout
-	for cell in ota1 switchcap1; do sed -E '/^x(cw|cbp)/d' circuits/$$cell.sp > build/layout/$$cell.sp; done
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/integrator1.py
 
 # Pictures of the first-integrator layout for the documents

@@ -170,37 +170,41 @@ ecnhr outnhr 0 outnch 0 1
 bsrvhr srvhr 0 v = v(xotahr.vbn) + 0.5*(v(outpch)+v(outnch)) - v(vcmohr)
 lsrvhr srvhr xotahr.cmfb 1G
 
+* Shunt every node with 1 Tohm, because without it the operating point of one mismatch sample at tt
+* fails every stepping method. It is over 1e5 times the output resistance of ota1.
+.options rshunt=1e12
+
 * starting point for the operating point at every copy
-.nodeset v(xotaiv.cmfb)={0.3+0.25*(1.2-vdd)} v(xotaiv.fa)={0.17*vdd} v(xotaiv.fb)={0.17*vdd} v(xotaiv.ma)={0.3*vdd} v(xotaiv.mb)={0.3*vdd}
+.nodeset v(xotaiv.cmfb)={0.34+0.3*(1.2-vdd)} v(xotaiv.fa)={0.17*vdd} v(xotaiv.fb)={0.17*vdd} v(xotaiv.ma)={0.3*vdd} v(xotaiv.mb)={0.3*vdd}
 .nodeset v(xotaiv.ps)={0.22*vdd+0.4} v(xotaiv.da)={vdd-0.25} v(xotaiv.db)={vdd-0.25} v(xotaiv.qa)={vdd-0.26} v(xotaiv.qb)={vdd-0.26}
-.nodeset v(xotaiv.vbn)=0.32 v(xotaiv.vcn1)=0.52 v(xotaiv.vcn2)=0.68 v(xotaiv.vcp)={vdd-0.78} v(ib1iv)={vdd-0.5}
+.nodeset v(xotaiv.vbn)={0.34+0.3*(1.2-vdd)} v(xotaiv.vcn1)=0.52 v(xotaiv.vcn2)=0.68 v(xotaiv.vcp)={vdd-0.78} v(ib1iv)={vdd-0.5}
 .nodeset v(outpiv)={vdd/2} v(outniv)={vdd/2} v(xpiv)={0.22*vdd} v(xniv)={0.22*vdd}
-.nodeset v(xotaic.cmfb)={0.3+0.25*(1.2-vdd)} v(xotaic.fa)={0.17*vdd} v(xotaic.fb)={0.17*vdd} v(xotaic.ma)={0.3*vdd} v(xotaic.mb)={0.3*vdd}
+.nodeset v(xotaic.cmfb)={0.34+0.3*(1.2-vdd)} v(xotaic.fa)={0.17*vdd} v(xotaic.fb)={0.17*vdd} v(xotaic.ma)={0.3*vdd} v(xotaic.mb)={0.3*vdd}
 .nodeset v(xotaic.ps)={0.22*vdd+0.4} v(xotaic.da)={vdd-0.25} v(xotaic.db)={vdd-0.25} v(xotaic.qa)={vdd-0.26} v(xotaic.qb)={vdd-0.26}
-.nodeset v(xotaic.vbn)=0.32 v(xotaic.vcn1)=0.52 v(xotaic.vcn2)=0.68 v(xotaic.vcp)={vdd-0.78} v(ib1ic)={vdd-0.5}
+.nodeset v(xotaic.vbn)={0.34+0.3*(1.2-vdd)} v(xotaic.vcn1)=0.52 v(xotaic.vcn2)=0.68 v(xotaic.vcp)={vdd-0.78} v(ib1ic)={vdd-0.5}
 .nodeset v(outpic)={vdd/2} v(outnic)={vdd/2} v(xpic)={0.22*vdd} v(xnic)={0.22*vdd}
-.nodeset v(xotahv.cmfb)={0.3+0.25*(1.2-vdd)} v(xotahv.fa)={0.17*vdd} v(xotahv.fb)={0.17*vdd} v(xotahv.ma)={0.3*vdd} v(xotahv.mb)={0.3*vdd}
+.nodeset v(xotahv.cmfb)={0.34+0.3*(1.2-vdd)} v(xotahv.fa)={0.17*vdd} v(xotahv.fb)={0.17*vdd} v(xotahv.ma)={0.3*vdd} v(xotahv.mb)={0.3*vdd}
 .nodeset v(xotahv.ps)={0.22*vdd+0.4} v(xotahv.da)={vdd-0.25} v(xotahv.db)={vdd-0.25} v(xotahv.qa)={vdd-0.26} v(xotahv.qb)={vdd-0.26}
-.nodeset v(xotahv.vbn)=0.32 v(xotahv.vcn1)=0.52 v(xotahv.vcn2)=0.68 v(xotahv.vcp)={vdd-0.78} v(ib1hv)={vdd-0.5}
+.nodeset v(xotahv.vbn)={0.34+0.3*(1.2-vdd)} v(xotahv.vcn1)=0.52 v(xotahv.vcn2)=0.68 v(xotahv.vcp)={vdd-0.78} v(ib1hv)={vdd-0.5}
 .nodeset v(outphv)={vdd/2} v(outnhv)={vdd/2} v(xphv)={0.22*vdd} v(xnhv)={0.22*vdd}
-.nodeset v(xotahc.cmfb)={0.3+0.25*(1.2-vdd)} v(xotahc.fa)={0.17*vdd} v(xotahc.fb)={0.17*vdd} v(xotahc.ma)={0.3*vdd} v(xotahc.mb)={0.3*vdd}
+.nodeset v(xotahc.cmfb)={0.34+0.3*(1.2-vdd)} v(xotahc.fa)={0.17*vdd} v(xotahc.fb)={0.17*vdd} v(xotahc.ma)={0.3*vdd} v(xotahc.mb)={0.3*vdd}
 .nodeset v(xotahc.ps)={0.22*vdd+0.4} v(xotahc.da)={vdd-0.25} v(xotahc.db)={vdd-0.25} v(xotahc.qa)={vdd-0.26} v(xotahc.qb)={vdd-0.26}
-.nodeset v(xotahc.vbn)=0.32 v(xotahc.vcn1)=0.52 v(xotahc.vcn2)=0.68 v(xotahc.vcp)={vdd-0.78} v(ib1hc)={vdd-0.5}
+.nodeset v(xotahc.vbn)={0.34+0.3*(1.2-vdd)} v(xotahc.vcn1)=0.52 v(xotahc.vcn2)=0.68 v(xotahc.vcp)={vdd-0.78} v(ib1hc)={vdd-0.5}
 .nodeset v(outphc)={vdd/2} v(outnhc)={vdd/2} v(xphc)={0.22*vdd} v(xnhc)={0.22*vdd}
-.nodeset v(xotaci.cmfb)={0.3+0.25*(1.2-vdd)} v(xotaci.fa)={0.17*vdd} v(xotaci.fb)={0.17*vdd} v(xotaci.ma)={0.3*vdd} v(xotaci.mb)={0.3*vdd}
+.nodeset v(xotaci.cmfb)={0.34+0.3*(1.2-vdd)} v(xotaci.fa)={0.17*vdd} v(xotaci.fb)={0.17*vdd} v(xotaci.ma)={0.3*vdd} v(xotaci.mb)={0.3*vdd}
 .nodeset v(xotaci.ps)={0.22*vdd+0.4} v(xotaci.da)={vdd-0.25} v(xotaci.db)={vdd-0.25} v(xotaci.qa)={vdd-0.26} v(xotaci.qb)={vdd-0.26}
-.nodeset v(xotaci.vbn)=0.32 v(xotaci.vcn1)=0.52 v(xotaci.vcn2)=0.68 v(xotaci.vcp)={vdd-0.78} v(ib1ci)={vdd-0.5}
+.nodeset v(xotaci.vbn)={0.34+0.3*(1.2-vdd)} v(xotaci.vcn1)=0.52 v(xotaci.vcn2)=0.68 v(xotaci.vcp)={vdd-0.78} v(ib1ci)={vdd-0.5}
 .nodeset v(outpci)={vdd/2} v(outnci)={vdd/2} v(xpci)={0.22*vdd} v(xnci)={0.22*vdd}
-.nodeset v(xotach.cmfb)={0.3+0.25*(1.2-vdd)} v(xotach.fa)={0.17*vdd} v(xotach.fb)={0.17*vdd} v(xotach.ma)={0.3*vdd} v(xotach.mb)={0.3*vdd}
+.nodeset v(xotach.cmfb)={0.34+0.3*(1.2-vdd)} v(xotach.fa)={0.17*vdd} v(xotach.fb)={0.17*vdd} v(xotach.ma)={0.3*vdd} v(xotach.mb)={0.3*vdd}
 .nodeset v(xotach.ps)={0.22*vdd+0.4} v(xotach.da)={vdd-0.25} v(xotach.db)={vdd-0.25} v(xotach.qa)={vdd-0.26} v(xotach.qb)={vdd-0.26}
-.nodeset v(xotach.vbn)=0.32 v(xotach.vcn1)=0.52 v(xotach.vcn2)=0.68 v(xotach.vcp)={vdd-0.78} v(ib1ch)={vdd-0.5}
+.nodeset v(xotach.vbn)={0.34+0.3*(1.2-vdd)} v(xotach.vcn1)=0.52 v(xotach.vcn2)=0.68 v(xotach.vcp)={vdd-0.78} v(ib1ch)={vdd-0.5}
 .nodeset v(outpch)={vdd/2} v(outnch)={vdd/2} v(xpch)={0.22*vdd} v(xnch)={0.22*vdd}
-.nodeset v(xotacr.cmfb)={0.3+0.25*(1.2-vdd)} v(xotacr.fa)={0.17*vdd} v(xotacr.fb)={0.17*vdd} v(xotacr.ma)={0.3*vdd} v(xotacr.mb)={0.3*vdd}
+.nodeset v(xotacr.cmfb)={0.34+0.3*(1.2-vdd)} v(xotacr.fa)={0.17*vdd} v(xotacr.fb)={0.17*vdd} v(xotacr.ma)={0.3*vdd} v(xotacr.mb)={0.3*vdd}
 .nodeset v(xotacr.ps)={0.22*vdd+0.4} v(xotacr.da)={vdd-0.25} v(xotacr.db)={vdd-0.25} v(xotacr.qa)={vdd-0.26} v(xotacr.qb)={vdd-0.26}
-.nodeset v(xotacr.vbn)=0.32 v(xotacr.vcn1)=0.52 v(xotacr.vcn2)=0.68 v(xotacr.vcp)={vdd-0.78} v(ib1cr)={vdd-0.5}
-.nodeset v(xotahr.cmfb)={0.3+0.25*(1.2-vdd)} v(xotahr.fa)={0.17*vdd} v(xotahr.fb)={0.17*vdd} v(xotahr.ma)={0.3*vdd} v(xotahr.mb)={0.3*vdd}
+.nodeset v(xotacr.vbn)={0.34+0.3*(1.2-vdd)} v(xotacr.vcn1)=0.52 v(xotacr.vcn2)=0.68 v(xotacr.vcp)={vdd-0.78} v(ib1cr)={vdd-0.5}
+.nodeset v(xotahr.cmfb)={0.34+0.3*(1.2-vdd)} v(xotahr.fa)={0.17*vdd} v(xotahr.fb)={0.17*vdd} v(xotahr.ma)={0.3*vdd} v(xotahr.mb)={0.3*vdd}
 .nodeset v(xotahr.ps)={0.22*vdd+0.4} v(xotahr.da)={vdd-0.25} v(xotahr.db)={vdd-0.25} v(xotahr.qa)={vdd-0.26} v(xotahr.qb)={vdd-0.26}
-.nodeset v(xotahr.vbn)=0.32 v(xotahr.vcn1)=0.52 v(xotahr.vcn2)=0.68 v(xotahr.vcp)={vdd-0.78} v(ib1hr)={vdd-0.5}
+.nodeset v(xotahr.vbn)={0.34+0.3*(1.2-vdd)} v(xotahr.vcn1)=0.52 v(xotahr.vcn2)=0.68 v(xotahr.vcp)={vdd-0.78} v(ib1hr)={vdd-0.5}
 .nodeset v(xnethv.sump)={0.7*vdd} v(xnethv.sumn)={0.7*vdd} v(xnethv.x2p)={vdd/2} v(xnethv.x2n)={vdd/2} v(xnethv.xp2)={0.22*vdd} v(xnethv.xn2)={0.22*vdd}
 .nodeset v(xnethc.sump)={0.7*vdd} v(xnethc.sumn)={0.7*vdd} v(xnethc.x2p)={vdd/2} v(xnethc.x2n)={vdd/2} v(xnethc.xp2)={0.22*vdd} v(xnethc.xn2)={0.22*vdd}
 .nodeset v(xnetch.sump)={0.7*vdd} v(xnetch.sumn)={0.7*vdd} v(xnetch.x2p)={vdd/2} v(xnetch.x2n)={vdd/2} v(xnetch.xp2)={0.22*vdd} v(xnetch.xn2)={0.22*vdd}

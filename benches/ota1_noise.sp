@@ -50,9 +50,9 @@ bcm cm 0 v = v(xota.vbn) + 0.5*(v(outp)+v(outn)) - v(vcmo)
 lcm cm xota.cmfb 1G
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={0.22*vdd} v(xn)={0.22*vdd} v(inp)={0.22*vdd}
-.nodeset v(xota.cmfb)={0.3+0.25*(1.2-vdd)} v(xota.fa)={0.17*vdd} v(xota.fb)={0.17*vdd} v(xota.ma)={0.3*vdd} v(xota.mb)={0.3*vdd}
+.nodeset v(xota.cmfb)={0.34+0.3*(1.2-vdd)} v(xota.fa)={0.17*vdd} v(xota.fb)={0.17*vdd} v(xota.ma)={0.3*vdd} v(xota.mb)={0.3*vdd}
 .nodeset v(xota.ps)={0.22*vdd+0.4} v(xota.da)={vdd-0.25} v(xota.db)={vdd-0.25} v(xota.qa)={vdd-0.26} v(xota.qb)={vdd-0.26}
-.nodeset v(xota.vbn)=0.32 v(xota.vcn1)=0.52 v(xota.vcn2)=0.68 v(xota.vcp)={vdd-0.78} v(ib1)={vdd-0.5}
+.nodeset v(xota.vbn)={0.34+0.3*(1.2-vdd)} v(xota.vcn1)=0.52 v(xota.vcn2)=0.68 v(xota.vcp)={vdd-0.78} v(ib1)={vdd-0.5}
 
 .control
 set noaskquit

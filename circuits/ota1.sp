@@ -36,11 +36,6 @@ xcdn2 vcn2 VSS cap_cmim w=18.2u l=18.2u
 xcdp vcp VDD cap_cmim w=18.2u l=18.2u
 * 1 pF on the tail and source gate line
 xcdb IB1 VDD cap_cmim w=25.8u l=25.8u
-* bottom plates on a rail
-xcbpdn1 VSS VSS cparasitic c=2.6f
-xcbpdn2 VSS VSS cparasitic c=2.6f
-xcbpdp VDD VSS cparasitic c=2.6f
-xcbpdb VDD VSS cparasitic c=5.2f
 
 * Input chopper
 * 10u/0.13u: 280 ohm at ss_cold over 0.14 V to 0.34 V (make switch-ron), small against the pair's 650 ohm 1/gm
@@ -98,14 +93,9 @@ xmcpb OUTP vcp qb VDD sg13_lv_pmos w=20u l=1u ng=4
 * 150 fF sense capacitors, top plates on the CMFB node
 xcsp cmfb OUTP cap_cmim w=10u l=10u
 xcsn cmfb OUTN cap_cmim w=10u l=10u
-* bottom-plate parasitic, 100 um2
-xcbpsp OUTP VSS cparasitic c=0.8f
-xcbpsn OUTN VSS cparasitic c=0.8f
 * 150 fF refresh capacitors: VCMO to vbn in P1, across the sense capacitors in P2
 xcrp rtp rbp cap_cmim w=10u l=10u
 xcrn rtn rbn cap_cmim w=10u l=10u
-xcbprp rbp VSS cparasitic c=0.8f
-xcbprn rbn VSS cparasitic c=0.8f
 * 1u/1u and 2u/1u transmission gates: pass the outputs and VCMO, 0.48 V to 0.72 V
 xmr1n rbp P2 OUTP VSS sg13_lv_nmos w=1u l=1u ng=1
 xmr1p rbp P2B OUTP VDD sg13_lv_pmos w=2u l=1u ng=1
@@ -120,23 +110,4 @@ xmr5 rtp P2 cmfb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmr6 rtn P2 cmfb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmr7 rtp P1 vbn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmr8 rtn P1 vbn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* Wire estimates
-xcwop OUTP VSS cparasitic c=30f
-xcwon OUTN VSS cparasitic c=30f
-xcwga ga VSS cparasitic c=10f
-xcwgb gb VSS cparasitic c=10f
-xcwps ps VSS cparasitic c=10f
-xcwfa fa VSS cparasitic c=10f
-xcwfb fb VSS cparasitic c=10f
-xcwsa sa VSS cparasitic c=5f
-xcwsb sb VSS cparasitic c=5f
-xcwma ma VSS cparasitic c=3f
-xcwmb mb VSS cparasitic c=3f
-xcwda da VSS cparasitic c=5f
-xcwdb db VSS cparasitic c=5f
-xcwqa qa VSS cparasitic c=5f
-xcwqb qb VSS cparasitic c=5f
-xcwcm cmfb VSS cparasitic c=10f
-xcwvbn vbn VSS cparasitic c=5f
 .ends ota1

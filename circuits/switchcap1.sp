@@ -9,12 +9,10 @@ xgsp1 gs1 P1DB VDD VDD sg13_lv_pmos w=4u l=0.13u $ NOR pull-up, series pair, dri
 xgsp2 gsel CAL gs1 VDD sg13_lv_pmos w=4u l=0.13u
 xgsn1 gsel P1DB VSS VSS sg13_lv_nmos w=1u l=0.13u
 xgsn2 gsel CAL VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcwgsel gsel VSS cparasitic c=5f $ wire estimate
 xgcp1 gc1 P1DB VDD VDD sg13_lv_pmos w=4u l=0.13u $ same NOR as gsel, so both halves switch alike
 xgcp2 gcal calb gc1 VDD sg13_lv_pmos w=4u l=0.13u
 xgcn1 gcal P1DB VSS VSS sg13_lv_nmos w=1u l=0.13u
 xgcn2 gcal calb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xcwgcal gcal VSS cparasitic c=5f $ wire estimate
 
 * input T-switches
 * Each half 46 ohm at 0 V at ss_cold, so 2 x 46 ohm plus the top switch keeps the P1 time constant near 5 ns.
@@ -23,30 +21,22 @@ xsbp bp P1D ip VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ plate half, sets no samplin
 xscal ip gcal INN VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ replica of the INN half: the INP plate samples INN through the same impedance and injection
 xsinn in P1D INN VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ INN half, same size as the INP half for equal injection
 xsbn bn P1D in VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ plate half
-xcwip ip VSS cparasitic c=10f $ wire estimate
-xcwin in VSS cparasitic c=10f $ wire estimate
 
 * bottom plates to VSS in P2
 * 24 um gives 30 ohm at 0 V at ss_cold, 0.4 ns with C_S1.
 xsgp bp P2D VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 $ ties the P2 short to VSS, restores the input common mode
 xsgn bn P2D VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 $ same on the INN side
-xcwbp bp VSS cparasitic c=20f $ wire estimate
-xcwbn bn VSS cparasitic c=20f $ wire estimate
 
 * top plates to VCMI in P1
 * 10 um is 250 ohm at 0.3 V at ss_cold, 3.3 ns with C_S1 against 115 ns of P1.
 xstp tp P1 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ opens first, sets the sampling instant
 xstn tn P1 VCMI VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ same on the other side
-xcwtp tp VSS cparasitic c=20f $ wire estimate
-xcwtn tn VSS cparasitic c=20f $ wire estimate
 
 * top plates to the OTA inputs in P2
 * INP side goes to XN, whose C_I1 drives OUTP, so OUTP rises with INP.
 * 80 um is 35 ohm at 0.3 V at ss_cold, 0.5 ns with C_S1, inside the settling path.
 xsxp tp P2 XN VSS sg13_lv_nmos w=80u l=0.13u ng=10 $ settling path, R_on C_S1 0.5 ns
 xsxn tn P2 XP VSS sg13_lv_nmos w=80u l=0.13u ng=10 $ settling path
-xcwxp XP VSS cparasitic c=15f $ wire estimate
-xcwxn XN VSS cparasitic c=15f $ wire estimate
 
 * DAC plates
 * Shorted in P1 to the 0.15 V midpoint, then crossed onto VREFP and VREFN in P2 by the bit.
@@ -55,8 +45,6 @@ xsdpp dp DACP VREFP VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 230 ohm at 0.3 V at ss
 xsdpn dp DACN VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ VREFN at 0 V, 75 ohm
 xsdnp dn DACN VREFP VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ crossed path for YB
 xsdnn dn DACP VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ crossed path for YB
-xcwdp dp VSS cparasitic c=10f $ wire estimate
-xcwdn dn VSS cparasitic c=10f $ wire estimate
 
 * C_S1, INP side: 20 units of 0.66 pF, 13.2 pF, kT/C budget
 xcs1p1 tp bp cap_cmim w=20.95u l=20.95u
@@ -79,7 +67,6 @@ xcs1p17 tp bp cap_cmim w=20.95u l=20.95u
 xcs1p18 tp bp cap_cmim w=20.95u l=20.95u
 xcs1p19 tp bp cap_cmim w=20.95u l=20.95u
 xcs1p20 tp bp cap_cmim w=20.95u l=20.95u
-xcbpcs1p bp VSS cparasitic c=68.6f
 
 * C_S1, INN side
 xcs1n1 tn bn cap_cmim w=20.95u l=20.95u
@@ -102,17 +89,14 @@ xcs1n17 tn bn cap_cmim w=20.95u l=20.95u
 xcs1n18 tn bn cap_cmim w=20.95u l=20.95u
 xcs1n19 tn bn cap_cmim w=20.95u l=20.95u
 xcs1n20 tn bn cap_cmim w=20.95u l=20.95u
-xcbpcs1n bn VSS cparasitic c=68.6f
 
 * C_D1, OUTP side: 1.32 pF sets the DAC step to 30 mV with 0.15 V a side
 xcd1p1 tp dp cap_cmim w=20.95u l=20.95u
 xcd1p2 tp dp cap_cmim w=20.95u l=20.95u
-xcbpcd1p dp VSS cparasitic c=6.9f
 
 * C_D1, OUTN side
 xcd1n1 tn dn cap_cmim w=20.95u l=20.95u
 xcd1n2 tn dn cap_cmim w=20.95u l=20.95u
-xcbpcd1n dn VSS cparasitic c=6.9f
 
 * C_I1 from XN to OUTP: 13.2 pF, k1 = 1, bottom plate on the driven output
 xci1p1 XN OUTP cap_cmim w=20.95u l=20.95u
@@ -135,7 +119,6 @@ xci1p17 XN OUTP cap_cmim w=20.95u l=20.95u
 xci1p18 XN OUTP cap_cmim w=20.95u l=20.95u
 xci1p19 XN OUTP cap_cmim w=20.95u l=20.95u
 xci1p20 XN OUTP cap_cmim w=20.95u l=20.95u
-xcbpci1p OUTP VSS cparasitic c=68.6f
 
 * C_I1 from XP to OUTN
 xci1n1 XP OUTN cap_cmim w=20.95u l=20.95u
@@ -158,6 +141,4 @@ xci1n17 XP OUTN cap_cmim w=20.95u l=20.95u
 xci1n18 XP OUTN cap_cmim w=20.95u l=20.95u
 xci1n19 XP OUTN cap_cmim w=20.95u l=20.95u
 xci1n20 XP OUTN cap_cmim w=20.95u l=20.95u
-xcbpci1n OUTN VSS cparasitic c=68.6f
-
 .ends switchcap1

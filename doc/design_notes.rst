@@ -285,6 +285,35 @@ Slow drift of the bias after the operating point
    segments so that a linear drift cancels (normal, calibration,
    calibration, normal), and the bit-pattern bench fits it as a term.
 
+Input common mode at the ends of its range
+------------------------------------------
+
+``make common-mode`` runs ``integrator1_offset``, ``integrator1_step`` and
+``integrator1_cal`` with the input common mode at −0.1 V and 0.1 V at every
+corner, on the schematics with the 28-unit tail and the first sink
+reference (before the layout was adopted). Settling moved by at most 1.1 ns
+against the runs at 0 V. In operation the offset moved by about −0.02 µV per
+mV of common mode at tt (2.86 µV at −0.1 V, 0.57 µV at 0 V, −0.86 µV at
+0.1 V).
+
+Calibration error with the input at −0.1 V at ff_hot
+   At ff_hot with the input common mode at −0.1 V, the calibration error
+   was 7.93 µV, the shift of the calibration drift with ±30 mV on the
+   shunt 10.0 µV, and with the low-side connection 6.62 µV, against the
+   project's 6 µV. The same figures at 0.1 V were 0.15 µV, 2.60 µV and
+   3.47 µV. At that corner the bottom plates sit below VSS in P1, and the
+   24 µm VSS ties leak. Two attempts on the ties did not move the
+   calibration error: 8 µm ties gave 9.13 µV and 0.3 µm long ties 8.49 µV
+   (``integrator1_offset`` at ff_hot, −0.1 V, schematic), so the leak of the
+   ties is not its cause. The case is open and stands in
+   ``signoff/pending``.
+
+Time step at ff_hot with the input at 0.1 V
+   ``integrator1_step`` at ff_hot with the input common mode at 0.1 V
+   stopped at a CLK edge 1.76 µs in with 'timestep too small' on vdd, even
+   with every node shunted by 1 TΩ. The case stands in
+   ``signoff/pending``.
+
 Testbenches
 -----------
 

@@ -51,15 +51,16 @@ def phases(time, p1d, p2d, p2, vdd, start, stop):
     return found
 
 
-def settle_time(time, signal, before, begin, end, after, tolerance):
+def settle_time(time, signal, before, begin, end, after, tolerance, ripple=0.0):
     """Time from begin to the last exit from the band of +-tolerance times the step around the held value after.
 
     The step runs from the value held before the phase to the value held in the next P1, because the DAC
     edge at begin also kicks the output through C_I1, and because an error still present when P2 ends is
     integrated. A phase that ends outside the band reads the whole phase, up to GUARD before end.
+    The chopper's own jump in the next P1, ripple, is taken off the held value.
     """
     initial = value_at(time, signal, before)
-    final = value_at(time, signal, after)
+    final = value_at(time, signal, after) - ripple
     step = final - initial
     band = tolerance * abs(step)
     stop = end - GUARD
@@ -76,14 +77,38 @@ def settle_time(time, signal, before, begin, end, after, tolerance):
     return float(points[last] + share * (points[last + 1] - points[last]) - begin), step
 
 
-def worst_case(time, signal, p1d, p2d, p2, vdd, start, stop, tolerance, least_step):
+def chopper_ripple(time, signal, chopper, vdd, found):
+    """Jump of x1 from the end of P2 to the next hold that follows the chopper phase, one value a phase.
+
+    The jump is fitted as r c + g s, with c the chopper phase (+1 or -1) in the next P1 and s the sign of
+    the step. Only r c is the chopper's: g s is the step still settling, and stays in. The bit pattern must
+    not tie the sign of the step to the chopper phase, or the two cannot be told apart.
+    """
+    jumps, phases_of_chopper, signs = [], [], []
+    for before, begin, end, after in found:
+        jumps.append(value_at(time, signal, after) - value_at(time, signal, end - GUARD))
+        level = value_at(time, chopper, after)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise WaveformError(f"CH is {level:.3f} V at {after * 1e9:.1f} ns, neither 0 nor 1")
+        phases_of_chopper.append(1.0 if level > vdd / 2 else -1.0)
+        signs.append(np.sign(value_at(time, signal, after) - value_at(time, signal, before)))
+    matrix = np.column_stack([phases_of_chopper, signs])
+    if np.linalg.matrix_rank(matrix) < 2:
+        raise WaveformError("the bit pattern ties the sign of each step to the chopper phase, so the chopper's jump cannot be told from settling")
+    (ripple, _), *_ = np.linalg.lstsq(matrix, np.array(jumps), rcond=None)
+    return [ripple * phase for phase in phases_of_chopper]
+
+
+def worst_case(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, tolerance, least_step):
+    found = phases(time, p1d, p2d, p2, vdd, start, stop)
+    ripples = chopper_ripple(time, signal, chopper, vdd, found)
     worst = None
-    for before, begin, end, after in phases(time, p1d, p2d, p2, vdd, start, stop):
-        settle, step = settle_time(time, signal, before, begin, end, after, tolerance)
+    for (before, begin, end, after), ripple in zip(found, ripples):
+        settle, step = settle_time(time, signal, before, begin, end, after, tolerance, ripple)
         if abs(step) < least_step:
             raise WaveformError(f"the step at {begin * 1e9:.1f} ns is {step * 1e3:.3f} mV, below {least_step * 1e3:.1f} mV: the integrator did not integrate")
         if worst is None or settle > worst[0]:
-            worst = (settle, step, begin)
+            worst = (settle, step, begin, abs(ripple))
     return worst
 
 
@@ -97,22 +122,23 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     print(f"settling: reading {options.waveform}", file=sys.stderr)
     try:
-        wave = read(options.waveform, ["time", "v(p1d)", "v(p2d)", "v(p2)", "v(x1p)", "v(x1n)"])
+        wave = read(options.waveform, ["time", "v(ch)", "v(p1d)", "v(p2d)", "v(p2)", "v(x1p)", "v(x1n)"])
         signal = wave["v(x1p)"] - wave["v(x1n)"]
         results = []
         for case in options.case:
             parts = case.split(":")
             if len(parts) != 3:
                 raise WaveformError(f"case '{case}' is not NAME:START:STOP")
-            settle, step, begin = worst_case(wave["time"], signal, wave["v(p1d)"], wave["v(p2d)"], wave["v(p2)"], options.vdd,
-                                             seconds(parts[1]), seconds(parts[2]), options.tolerance, options.least_step)
-            results.append((parts[0], settle, step, begin))
+            settle, step, begin, ripple = worst_case(wave["time"], signal, wave["v(ch)"], wave["v(p1d)"], wave["v(p2d)"], wave["v(p2)"],
+                                                     options.vdd, seconds(parts[1]), seconds(parts[2]), options.tolerance, options.least_step)
+            results.append((parts[0], settle, step, begin, ripple))
     except WaveformError as error:
         print(f"settling: error: {error}", file=sys.stderr)
         return 1
-    for name, settle, step, begin in results:
+    for name, settle, step, begin, ripple in results:
         print(f"settle_{name}_ns = {settle * 1e9:.3f}")
         print(f"step_{name}_mv = {step * 1e3:.3f}")
+        print(f"chopper_jump_{name}_uv = {ripple * 1e6:.1f}")
         print(f"settle_ns = {settle * 1e9:.3f}")
     return 0
 

@@ -129,10 +129,11 @@ def test_density_command_fails_on_short_run(tmp_path):
 
 # Settling
 
-def integrating_phases(taus, steps, step=0.05e-9, reach=1.0):
+def integrating_phases(taus, steps, step=0.05e-9, reach=1.0, ripple=0.0):
     """Clocks of period T: P1D falling at n T + 124 ns, P2 rising at n T + 127 ns, P2D rising at n T + 130 ns,
     P2 falling at (n + 1) T, and x1 settling exponentially in each P2. Of each step, the share reach is
-    reached by the end of P2, and the rest arrives in the next P1."""
+    reached by the end of P2, and the rest arrives in the next P1. The chopper phase flips at each clock
+    and moves x1 by ripple times its sign, as an OTA offset does."""
     count = len(taus)
     time = np.arange(0, (count + 1) * PERIOD, step)
     phase = time % PERIOD
@@ -150,11 +151,20 @@ def integrating_phases(taus, steps, step=0.05e-9, reach=1.0):
         x1[window] = level + reach * jump * (1 - np.exp(-(time[window] - begin) / tau))
         level += jump
         x1[time >= end] = level
+    x1 = x1 + ripple * np.where(chopper(time) > VDD / 2, 1.0, -1.0)
     return time, p1d, p2d, p2, x1
+
+
+def chopper(time):
+    return np.where((time // PERIOD) % 2 == 0, VDD, 0.0)
 
 
 def first_phase(time, p1d, p2d, p2):
     return settling.phases(time, p1d, p2d, p2, VDD, 0, 2 * PERIOD)[0]
+
+
+# Steps whose signs run against the chopper phase, as the bit pattern 1001 gives
+UNTIED = [30e-3, -30e-3, -30e-3, 30e-3]
 
 
 def test_single_pole_settling_time():
@@ -173,9 +183,9 @@ def test_negative_step_settles_alike():
 
 
 def test_worst_phase_in_either_order():
-    for taus in ([5e-9, 15e-9], [15e-9, 5e-9]):
-        time, p1d, p2d, p2, x1 = integrating_phases(taus, [30e-3, -30e-3])
-        settle, _, _ = settling.worst_case(time, x1, p1d, p2d, p2, VDD, 0, 3 * PERIOD, 0.005, 5e-3)
+    for taus in ([5e-9, 15e-9, 5e-9, 5e-9], [5e-9, 5e-9, 15e-9, 5e-9]):
+        time, p1d, p2d, p2, x1 = integrating_phases(taus, UNTIED)
+        settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
         assert settle == pytest.approx(15e-9 * np.log(200), rel=0.02)
 
 
@@ -231,10 +241,30 @@ def test_step_short_by_less_than_the_band_still_settles():
     assert 10e-9 * np.log(200) < settle < 70e-9
 
 
+def test_chopper_jump_is_not_settling():
+    """An OTA offset of 0.2 mV flips with the chopper at each P1 and moves the held x1 by 0.4 mV."""
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, ripple=0.2e-3)
+    settle, _, _, jump = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+    assert jump == pytest.approx(0.4e-3, rel=0.01)
+    assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
+
+
+def test_chopper_jump_does_not_hide_a_short_step():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, reach=0.99, ripple=0.2e-3)
+    settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+    assert settle > 110e-9
+
+
+def test_steps_tied_to_the_chopper_fail():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, [30e-3, -30e-3] * 2, ripple=0.2e-3)
+    with pytest.raises(WaveformError, match="ties the sign"):
+        settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+
+
 def test_no_step_fails():
-    time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [0.1e-3])
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, [step / 300 for step in UNTIED])
     with pytest.raises(WaveformError, match="did not integrate"):
-        settling.worst_case(time, x1, p1d, p2d, p2, VDD, 0, 2 * PERIOD, 0.005, 5e-3)
+        settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
 
 
 def test_phase_without_next_hold_is_not_measured():
@@ -244,33 +274,36 @@ def test_phase_without_next_hold_is_not_measured():
 
 
 def settling_columns(time, p1d, p2d, p2, x1):
-    return {"time": time, "v(p1d)": p1d, "v(p2d)": p2d, "v(p2)": p2, "v(x1p)": 0.6 + x1 / 2, "v(x1n)": 0.6 - x1 / 2}
+    return {"time": time, "v(ch)": chopper(time), "v(p1d)": p1d, "v(p2d)": p2d, "v(p2)": p2,
+            "v(x1p)": 0.6 + x1 / 2, "v(x1n)": 0.6 - x1 / 2}
 
 
 def test_settling_command(tmp_path, capsys):
-    time, p1d, p2d, p2, x1 = integrating_phases([10e-9, 12e-9, 5e-9], [30e-3, -60e-3, 30e-3])
+    taus = [10e-9] * 4 + [12e-9] * 4
+    steps = UNTIED + [2 * step for step in UNTIED]
+    time, p1d, p2d, p2, x1 = integrating_phases(taus, steps)
     path = write(tmp_path / "wave.txt", settling_columns(time, p1d, p2d, p2, x1))
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:380n", "--case", "two:250n:630n"]) == 0
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n", "--case", "two:1000n:2130n"]) == 0
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.splitlines())
     assert float(figures["settle_one_ns"]) == pytest.approx(10 * np.log(200), rel=0.02)
-    assert float(figures["step_two_mv"]) == pytest.approx(-60, rel=1e-3)
+    assert abs(float(figures["step_two_mv"])) == pytest.approx(60, rel=1e-3)
     assert float(figures["settle_two_ns"]) == pytest.approx(12 * np.log(200), rel=0.02)
     assert printed.count("settle_ns = ") == 2
 
 
 def test_settling_command_fails_without_phases(tmp_path):
-    time, p1d, p2d, p2, x1 = integrating_phases([10e-9, 10e-9], [30e-3, -30e-3])
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED)
     path = write(tmp_path / "wave.txt", settling_columns(time, p1d, 0 * p2d, p2, x1))
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:500n"]) == 1
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n"]) == 1
 
 
-def test_settling_command_fails_without_the_bottom_plate_phase(tmp_path):
-    time, p1d, p2d, p2, x1 = integrating_phases([10e-9, 10e-9], [30e-3, -30e-3])
+def test_settling_command_fails_without_the_chopper_phase(tmp_path):
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED)
     columns = settling_columns(time, p1d, p2d, p2, x1)
-    del columns["v(p1d)"]
+    del columns["v(ch)"]
     path = write(tmp_path / "wave.txt", columns)
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:500n"]) == 1
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n"]) == 1
 
 
 # Drift per clock under a forced bit pattern
