@@ -39,7 +39,7 @@ switch-ron:
 # Shortest bench of each block at the crossings of the specification's ranges
 CROSSING_BENCHES := bias_startup ota1_loop ota2_loop comparator_decision clockgen_phases integrator1_step integrator2_step summer_weights
 crossings: setup
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_cold_bcs,ff_hot_lowv,ff_hot_wcs --out build/crossings -j $(JOBS)
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_cold_bcs,ff_hot_lowv,ff_hot_wcs --samples 0 --out build/crossings -j $(JOBS)
 
 # First-integrator benches at both ends of the input common-mode range, every corner
 COMMON_MODE_BENCHES := integrator1_offset integrator1_step integrator1_cal

@@ -266,6 +266,34 @@ Settling read from hold to hold
    units (140 µA at tt), which settles the full-scale case in 80.6 ns at
    ss_cold. A 26-unit tail gave 84.3 ns.
 
+Chopper jump read as settling on the drawn core
+   On the extracted first integrator at ff_hot, x1 moved by about 0.2 mV
+   between the end of P2 and the hold in the next P1, with its sign set by
+   the chopper phase, and the hold-to-hold measurement read 117 ns. The
+   jump is the OTA's residual offset changing sign with the chopper, which
+   the layout's small asymmetries give. It is not charge left to settle,
+   and it came out the same at the end of every integrating phase while x1
+   had stopped moving. With the bit alternating, the sign of each step
+   followed the chopper phase, so the two could not be told apart. The
+   settling bench now forces the pattern 1001, and the measurement fits the
+   jump as the chopper's share plus a share that follows the step's sign,
+   and takes only the chopper's share off the held value. On the extracted
+   core the chopper's jump is 0.12 mV at tt, 0.05 mV at ss_cold and 0.22 mV
+   at ff_hot, and settling takes 72.7 ns, 89.8 ns and 58.4 ns
+   (``integrator1_step``, full-scale case). The schematic target of 85 ns at
+   ss_cold was met with 80.6 ns before the layout, and the drawn core keeps
+   10 ns to the 100 ns of the specification.
+
+Output common mode after the wider tail
+   Widening the tail to 28 units moved ota1's output common mode 8.8 mV
+   above VCMO at tt and 10.9 mV at ff_hot (``ota1_loop``), because the
+   CMFB reference still carried a sink finger's share of 75 µA. xmp1 now
+   sets the share of 85 µA (3.46 µm), and the error is 0.8 mV at tt.
+   After that change the operating point of the loop bench failed at
+   ss_cold in one chopper state, and in one mismatch sample at tt. Nodesets
+   for cmfb and vbn at their found values and a 1 TΩ shunt on every node fix
+   both.
+
 Leak of the integrator
    The drift of x1 under a forced bit depends on the mean level of x1, by
    about −860 ppm of x1 a clock at tt, −470 ppm at ss_cold and −910 ppm at
@@ -316,6 +344,21 @@ Time step at ff_hot with the input at 0.1 V
 
 Testbenches
 -----------
+
+Larger step limit for the whole modulator
+   A 0.5 ns step limit with breakpoints 3, 6, 10 and 15 ns after each CLK
+   edge (two extra bench pulse sources, each driving only a 1 kΩ resistor)
+   ran the whole modulator in 0.76 of the CPU time of the 0.2 ns run over
+   100 clocks at ss_cold, but 16 of the 100 bits differed, the first at
+   clock 28. x1 picked up 0.1 mV to 0.2 mV at clocks 4 to 7, outside the
+   guarded edges, which a marginal decision later turned into a different
+   bit. The set-up was not adopted, and was not tried at tt or ff_hot.
+
+Start-up fault at ff_hot
+   The planted fault ``startup_disconnected`` puts the drain of the
+   start-up kick on ngate. ``bias_startup`` then fails at tt and at
+   ss_cold, but at ff_hot the core starts during the 1 µs ramp without the
+   kick, in 0.39 µs, so that corner passes with or without it.
 
 Time step too small on the supply node
    Transient runs of the integrator and of the whole modulator stopped with

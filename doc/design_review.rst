@@ -110,7 +110,8 @@ item stands in ``signoff/pending`` and the table says so.
      - A 10 × 10 array cannot hold 82 units and a dummy ring.
      - minor
      - 12 × 12 array, 84 units used, full dummy ring.
-     - LVS of switchcap1 and the layout plot, pending until the layout exists.
+     - LVS of switchcap1 in ``signoff/integrator1.toml`` and the layout
+       plot; the planted fault ``cs1_unit_on_ci1``.
    * - 13
      - Model runs take 1 to 2 minutes each, and the whole CI run 130 to 215
        CPU minutes.
@@ -168,11 +169,13 @@ item stands in ``signoff/pending`` and the table says so.
        and its initial value inside the P1D transient.
      - serious
      - Both values are read from x1 held 10 ns before P1D falls, in the
-       clock of the phase and in the next one. The ota1 tail grew to 28
-       units for settling within 85 ns at ss_cold on the schematic.
+       clock of the phase and in the next one, less the chopper's own jump,
+       which a 1001 bit pattern separates from settling. The ota1 tail grew
+       to 28 units: 80.6 ns at ss_cold on the schematic, 89.8 ns extracted.
      - Tests of ``measure/settling.py`` (a step short of its held value, a
-       kick at P1D and at P2 falling); ``integrator1_settling`` and the
-       project row ``integrator1_settling_margin`` at ss_cold.
+       kick at P1D and at P2 falling, a chopper jump, a pattern that ties
+       the step to the chopper); ``integrator1_settling`` on the extracted
+       core.
    * - R4
      - ``bias_startup`` printed a figure only for a ramp whose core
        started, so the other ramp passed the row alone.
@@ -193,7 +196,8 @@ item stands in ``signoff/pending`` and the table says so.
        parameter ``vcm``.
      - ``make common-mode``: ``integrator1_offset``, ``integrator1_step``
        and ``integrator1_cal`` at −0.1 V and 0.1 V at every corner, results
-       in the design notes.
+       in the design notes. At ff_hot and −0.1 V the calibration rows are
+       missed, and that case stands in ``signoff/pending``.
    * - R7
      - Smaller slips: the clock generator's phase loads, three ota1 switch
        comments, two bias-current comments, the source chopper swept at one
@@ -219,5 +223,8 @@ item stands in ``signoff/pending`` and the table says so.
        finished design at first-cut bench lengths would need about 400.
      - serious
      - The first-integrator benches start from an operating point and last
-       4 µs to 9.5 µs. Every deck prints its analysis time.
-     - CPU table in the README.
+       4 µs to 9.5 µs. Every deck prints its analysis time. A 0.5 ns step
+       limit with breakpoints after each CLK edge was tried once on the
+       whole modulator and flipped 16 of 100 bits at ss_cold, so it was not
+       adopted.
+     - CPU table in the README; the trial in the design notes.
