@@ -313,6 +313,67 @@ Slow drift of the bias after the operating point
    segments so that a linear drift cancels (normal, calibration,
    calibration, normal), and the bit-pattern bench fits it as a term.
 
+First integrator layout
+-----------------------
+
+Fingers simulated one by one
+   Magic's netlist of the drawn cells lists every finger as a device of its
+   own, 295 in ota1 (58 in the schematic) and 206 in switchcap1, with 16
+   shorted dummy transistors and 60 dummy capacitors between VSS and VSS.
+   The whole modulator took 4,587 s to 4,743 s of analysis a corner on it,
+   twice the schematic's time. ``layout/reduce.py`` now merges the parallel
+   fingers of one size into one device with ``ng`` set to their count and
+   the junction areas summed per net, and drops devices whose terminals are
+   all one net. Every wiring capacitance stays. ``make layout`` writes the
+   merged netlists to ``build/layout``, and the sign-off simulates them
+   (``extracted``) after matching them to the schematic and to Magic's
+   capacitance. On the first layout, the first-integrator testbenches then
+   ran in about 0.4 of their earlier time (``integrator1_offset`` 97 s against
+   242 s at tt).
+
+Calibration drift following INN on the drawn core
+   On the first extracted layout the drift of x1 in calibration moved by
+   0.83 µV per mV of INN at tt, so ``cal_input_short`` read 12.9 µV, and
+   ``cal_error`` read 7.09 µV at tt (``integrator1_cal`` and
+   ``integrator1_offset``, extracted, merged netlist). The cause was the
+   order of the Metal2 tracks in the switch channel. The bn track ran next
+   to the tn track for 132 µm, while one track lay between bp and tp, so the
+   bottom plates coupled to their top plates by 54.7 fF on the INN side and
+   37.9 fF on the INP side. In calibration both bottom plates swing with
+   INN, and the difference of 16.8 fF acts as a mismatch of C_S1 against
+   the common mode. Three layouts were tried, each judged at tt first.
+
+   1. Tracks of each P and N pair ordered as mirror images, with the
+      unpaired nets at the edge. The bottom plates balanced within 0.2 fF,
+      but tn still ran to its switch on the left half and passed 0.68 fF
+      from the gcal track, which falls after the top plate opens in every
+      calibration clock. ``cal_error`` read 22.3 µV.
+   2. As 1, with the top-plate and DAC switches placed as mirror images and
+      the calibration gates in the middle of the row. The gcal coupling
+      went, but tp now ran beside the VSS track, which covers only the left
+      half, so the top plates had 177 fF and 134 fF to VSS. Each top plate
+      then took a share of the slow drift of VCMI that the other did not,
+      and the four segments of the offset bench moved by up to 86 µV.
+      ``cal_error`` read 79.5 µV and ``cal_input_short`` 43.1 µV.
+   3. As 2, with each top-plate track placed between its own virtual ground
+      and its own bottom plate, and the unpaired and gate nets in the middle
+      of the channel. The total capacitance of the two top plates now
+      differs by 0.6 fF and that to their bottom plates by 0.02 fF.
+      ``cal_error`` reads 3.72 µV, 3.34 µV and 4.44 µV at tt, ss_cold and
+      ff_hot, ``cal_input_short`` 5.22 µV, 4.68 µV and 5.54 µV, and the
+      drift in calibration moves by 0.22 µV to 0.32 µV per mV of INN. This
+      layout is kept, and ota1's channels follow the same order for its
+      pairs. The extra 17 fF on the INP top plate and the DAC
+      tracks near the top plates slow settling by 3 ns to 4 ns (75.9 ns,
+      93.8 ns and 61.3 ns at tt, ss_cold and ff_hot, ``integrator1_step``)
+      and raise the DAC step at zero input to 30.25 mV at tt. The charge per
+      bit transition is 3.73 µV, 2.81 µV and 3.76 µV
+      (``integrator1_transition``).
+
+   The offset before calibration grew from about −10 µV to 92 µV to 155 µV
+   with layout 3, mostly from 0.53 fF between tn and the P1DB track above
+   it, which calibration removes.
+
 Input common mode at the ends of its range
 ------------------------------------------
 

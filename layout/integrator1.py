@@ -382,8 +382,9 @@ class Block:
             down = unique(pin[2] for pin in above if pin[3] == "down")
             landing = unique(net for channel, _, net in self.extra if channel == index)
             middle = [net for net in landing if net not in up and net not in down]
-            channels.append([(net, "up") for net in up] + [(net, "middle") for net in middle]
-                            + [(net, "down") for net in down])
+            channels.append([(net, "up") for net in mirrored(up, pairs)]
+                            + [(net, "middle") for net in mirrored(middle, pairs)]
+                            + [(net, "down") for net in mirrored(down, pairs)])
 
         # Stack channels and rows from the bottom up
         y = base
@@ -529,6 +530,14 @@ def unique(items):
     return seen
 
 
+def mirrored(nets, pairs):
+    """Order tracks so that the neighbours of each P net mirror those of its N net, the first pair outermost."""
+    first = [p for p, n in pairs if p in nets]
+    second = [n for p, n in pairs if n in nets]
+    rest = [net for net in nets if net not in first and net not in second]
+    return first + rest + second[::-1]
+
+
 def check_counts(block, devices):
     for name, values in devices.items():
         fingers = values[7] if len(values) > 7 else 1
@@ -672,12 +681,13 @@ def switchcap1(layout, kit):
     block.plan(Row("n", [["xsinp", "xsinp", "xsbp", "xsbp", "xscal", "xscal"], fingers("xsxp", devices),
                          fingers("xsgp", devices), fingers("xsgn", devices), fingers("xsxn", devices),
                          ["xsinn", "xsinn", "xsbn", "xsbn"]]))
-    block.plan(Row("n", [["xstp", "xstp", "xstn", "xstn"],
-                         ["xsdpp", "xsdpn", "xsdpn", "xsdpp", "xsdnp", "xsdnn", "xsdnn", "xsdnp"],
-                         ["xsdsh", "xsdsh"], ["xgsn1", "xgsn2", "xgcn1", "xgcn2"], ["xicaln"]]))
+    # Keep the calibration gates in the middle, clear of the top-plate tracks that run out to either side
+    block.plan(Row("n", [["xstp", "xstp"], ["xsdpp", "xsdpn", "xsdpn", "xsdpp"], ["xgsn1", "xgsn2", "xgcn1", "xgcn2"],
+                         ["xicaln"], ["xsdsh", "xsdsh"], ["xsdnp", "xsdnn", "xsdnn", "xsdnp"], ["xstn", "xstn"]]))
     block.plan(Row("p", [["xgsp2", "xgsp1", "xgcp1", "xgcp2"], ["xicalp"]]))
     block.build(trunks=trunks, base=stack_y + 2.0,
-                pairs=[("ip", "in"), ("INP", "INN"), ("VREFP", "VREFN"), ("DACP", "DACN")])
+                pairs=[("XN", "XP"), ("tp", "tn"), ("bp", "bn"), ("VREFP", "VREFN"), ("ip", "in"), ("INP", "INN"),
+                       ("dp", "dn"), ("DACP", "DACN")])
     check_counts(block, devices)
     return block
 
