@@ -50,12 +50,14 @@ clean:
 	rm -rf build
 
 # First-integrator layout, Magic's extraction and its merged netlist (build/layout, never committed)
-# Clear the reduced netlists for the extraction, so that Magic's own netlist is written
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-.PHONY: layout layout-plot
-layout:
+.PHONY: layout layout-gds layout-plot
+layout-gds:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/integrator1.py
+
+# Clear the reduced netlists for the extraction, so that Magic's own netlist is written
+layout: layout-gds
 	$(SIGNOFF) extract signoff/integrator1.toml ota1 switchcap1 -D ota1_reduced= -D switchcap1_reduced=
 	for cell in ota1 switchcap1; do \
 		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \

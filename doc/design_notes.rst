@@ -130,13 +130,14 @@ Crossings
 ---------
 
 ``make crossings`` runs the shortest testbench of each block with a bench of
-its own (bias, ota1, ota2, comparator, clock generator, and switchcap1 inside
-the first integrator) at ss_cold and at three crossings that the
-specification's ranges allow: slow and cold with fast passives
+its own (bias, ota1, ota2, comparator, clock generator, the first integrator,
+switchcap2 with ota2, and the summer) at ss_cold and at three crossings that
+the specification's ranges allow: slow and cold with fast passives
 (``ss_cold_bcs``), fast and hot at 1.08 V (``ff_hot_lowv``), and fast and hot
 with slow passives (``ff_hot_wcs``). The corners are defined in
-``benches/crossings.toml``. No block stopped working and no row was missed on
-the schematics. The worst figures were:
+``benches/crossings.toml``. The last run used the drawn and extracted ota1 and
+switchcap1 (layout 3 of the first-integrator layout notes). No block stopped
+working and no row was missed. The worst figures were:
 
 .. list-table::
    :header-rows: 1
@@ -145,17 +146,26 @@ the schematics. The worst figures were:
      - Worst
      - Where
    * - First integrator settling
-     - 87.6 ns
-     - ss_cold (82.3 ns at ff_hot_wcs)
+     - 93.8 ns
+     - ss_cold (87.0 ns at ff_hot_wcs)
    * - ota1 DC gain
-     - 65.9 dB
+     - 65.3 dB
      - ff_hot_lowv
    * - ota1 hold-phase margin
-     - 58.6°
+     - 56.2°
      - ss_cold_bcs
    * - ota2 phase margin
      - 83.0°
      - ff_hot_lowv
+   * - Second integrator gain
+     - 0.994
+     - ff_hot_lowv
+   * - Second integrator settling
+     - 45.5 ns
+     - ss_cold
+   * - Summer weights c1 : b0 and c2 : b0
+     - 1.998 and 1.000
+     - ss_cold_bcs
    * - Bias start-up
      - 0.71 µs
      - ss_cold, 1 µs ramp
@@ -163,11 +173,8 @@ the schematics. The worst figures were:
      - 1.39 ns
      - ss_cold
    * - Clock non-overlap
-     - 4.09 ns
+     - 3.83 ns
      - ff_hot_lowv
-
-The summer and switchcap2 have no testbench of their own, so at the
-crossings they ran only as loads inside the first integrator's testbench.
 
 Switch on-resistance
 --------------------
@@ -400,7 +407,20 @@ Calibration error with the input at −0.1 V at ff_hot
 Time step at ff_hot with the input at 0.1 V
    ``integrator1_step`` at ff_hot with the input common mode at 0.1 V
    stopped at a CLK edge 1.76 µs in with 'timestep too small' on vdd, even
-   with every node shunted by 1 TΩ. The case stands in
+   with every node shunted by 1 TΩ. On the extracted first integrator
+   (layout 3) the same run finishes, and settles in 64.3 ns.
+
+Calibration rows at −0.1 V on the drawn core
+   ``make common-mode`` on the extracted first integrator (layout 3) gives
+   a calibration error of 3.9 µV to 5.2 µV at every corner and both ends,
+   and settling of 98.3 ns at ss_cold and 0.1 V, the worst case, against
+   the 100 ns limit. At −0.1 V the shift of the calibration drift with
+   ±30 mV on the shunt is 6.23 µV, 5.62 µV and 11.9 µV at tt, ss_cold and
+   ff_hot, and with the low-side connection 6.25 µV, 6.90 µV and 14.2 µV,
+   against the project's 6 µV. At 0.1 V they are 4.3 µV to 4.7 µV and
+   0.55 µV to 2.2 µV. The drift in calibration moves by 0.73 µV per mV of
+   INN at ff_hot and −0.1 V, against 0.30 µV at 0.1 V, so the sensitivity
+   grows where the plates go below VSS. The case stands in
    ``signoff/pending``.
 
 Testbenches

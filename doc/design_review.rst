@@ -152,7 +152,10 @@ item stands in ``signoff/pending`` and the table says so.
      - The tie is a replica of the INN half, clocked by P1D AND CAL, in
        switchcap1 and in the summer's C_U path.
      - ``cal_error`` on ``benches/integrator1_offset.sp`` at every corner,
-       and ``cal_error_mismatch`` in 10 fixed-seed mismatch samples at tt.
+       and ``cal_error_mismatch`` in 10 fixed-seed mismatch samples at tt,
+       both on the extracted first integrator. The drawn core first missed
+       the row, and the track order of its switch channel was changed in
+       three recorded attempts (design notes).
    * - R2
      - The drift in calibration followed settling speed with the bit
        alternating in step with the chopper. An error per bit transition E
@@ -171,7 +174,8 @@ item stands in ``signoff/pending`` and the table says so.
      - Both values are read from x1 held 10 ns before P1D falls, in the
        clock of the phase and in the next one, less the chopper's own jump,
        which a 1001 bit pattern separates from settling. The ota1 tail grew
-       to 28 units: 80.6 ns at ss_cold on the schematic, 89.8 ns extracted.
+       to 28 units: 80.6 ns at ss_cold on the schematic, 93.8 ns extracted
+       (layout 3 of the design notes).
      - Tests of ``measure/settling.py`` (a step short of its held value, a
        kick at P1D and at P2 falling, a chopper jump, a pattern that ties
        the step to the chopper); ``integrator1_settling`` on the extracted
@@ -226,5 +230,8 @@ item stands in ``signoff/pending`` and the table says so.
        4 µs to 9.5 µs. Every deck prints its analysis time. A 0.5 ns step
        limit with breakpoints after each CLK edge was tried once on the
        whole modulator and flipped 16 of 100 bits at ss_cold, so it was not
-       adopted.
-     - CPU table in the README; the trial in the design notes.
+       adopted. The drawn cells are simulated from a netlist whose parallel
+       fingers are merged (``layout/reduce.py``), which brought the whole
+       modulator at tt from 4,653 s to 1,940 s of analysis.
+     - CPU table in the README, from the last clean-clone CI run; the trial
+       and the merge in the design notes; tests of ``layout/reduce.py``.
