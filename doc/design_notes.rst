@@ -420,8 +420,13 @@ Calibration rows at −0.1 V on the drawn core
    against the project's 6 µV. At 0.1 V they are 4.3 µV to 4.7 µV and
    0.55 µV to 2.2 µV. The drift in calibration moves by 0.73 µV per mV of
    INN at ff_hot and −0.1 V, against 0.30 µV at 0.1 V, so the sensitivity
-   grows where the plates go below VSS. The case stands in
-   ``signoff/pending``.
+   grows where the plates go below VSS. A third attempt stacked each VSS
+   tie as two 48 µm devices in series, which cuts the subthreshold leak of
+   the off tie. With the switchcap1 schematic and the extracted ota1 at
+   ff_hot and −0.1 V, the calibration error went from 8.37 µV to 7.47 µV,
+   but the shift with ±30 mV on the shunt went from 7.46 µV to 8.90 µV and
+   with the low-side connection from 9.23 µV to 13.5 µV, so the stacked
+   ties were not adopted. The case stands in ``signoff/pending``.
 
 Testbenches
 -----------
@@ -469,6 +474,14 @@ Operating point of the switched-capacitor benches
    the first-integrator benches shunt every node with 1 TΩ as the whole
    modulator does, because ``integrator1_offset`` stopped at a CLK edge at
    ff_hot without it.
+
+Rows of one printed time
+   The whole modulator at ff_hot wrote three rows at 29.876 µs that print
+   the same time with ten digits, because ngspice took steps shorter than
+   that near a breakpoint, and the density measurement refused the
+   waveform as one whose time does not increase. The reader now keeps the
+   last of rows that print the same time, and still fails where time goes
+   back.
 
 CPU time missing from the logs
    ``rusage totanalysis`` prints nothing in ngspice 45. Every deck prints

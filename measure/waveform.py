@@ -35,8 +35,12 @@ def read(path, names):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path}: the waveform holds nan or inf")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase in every row")
+    # Keep the last of rows whose times print alike, because ngspice takes steps near a breakpoint
+    # that are shorter than the printed resolution of time
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise WaveformError(f"{path}: time goes back in line {int(np.argmax(step < 0)) + 3}")
+    table = table[np.append(step > 0, True)]
     return {name: table[:, index] for name, index in columns.items()}
 
 

@@ -48,6 +48,21 @@ def test_garbled_line_fails(tmp_path):
         read(path, ["time", "v(clk)"])
 
 
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(clk)\n0 0\n2e-9 1.2\n1e-9 1.2\n3e-9 0\n")
+    with pytest.raises(WaveformError, match="time goes back in line 4"):
+        read(path, ["time", "v(clk)"])
+
+
+def test_rows_printed_at_one_time_keep_the_last(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 0.3\n1e-9 0.6\n1e-9 0.9\n2e-9 1.2\n")
+    wave = read(path, ["time", "v(clk)"])
+    assert list(wave["time"]) == [0, 1e-9, 2e-9]
+    assert list(wave["v(clk)"]) == [0, 0.9, 1.2]
+
+
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("time v(clk)\n0 0\n1e-9 1.2\n2e-9 0\n")

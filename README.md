@@ -18,51 +18,66 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
 
 ## Results
 
-Every figure below comes from the transistor schematics (kit models, estimated wire loads and MIM bottom-plate capacitance), simulated by `signoff run signoff/seishuntmod.toml` at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). Nothing has been drawn or extracted yet.
+The figures below come from the last clean-clone run of `.ci/run` (commit bf69f77, `signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. In that run the post of `modulator_dc` at ff_hot refused a waveform in which three rows printed the same time, so the density row gave no value there. The measurement now keeps the last of such rows, and the figure in the table is `measure/density.py` run on that run's waveform.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ota1 DC gain (ota1_loop) | ≥ 60 dB | 79.6 | 81.1 | 77.3 | met |
-| ota1 phase margin, integrating phase | ≥ 60° | 86.3 | 86.7 | 85.7 | met |
-| ota1 phase margin, hold phase | ≥ 45° | 61.4 | 62.1 | 59.6 | met |
-| ota1 common-mode loop margin | ≥ 45° | 88.5 | 87.1 | 88.9 | met |
-| First integrator settling to 0.5 % (integrator1_step) | ≤ 100 ns | 71.6 | 87.6 | 57.0 | met |
+| ota1 DC gain (ota1_loop) | ≥ 60 dB | 79.9 | 81.5 | 77.3 | met |
+| ota1 phase margin, integrating phase | ≥ 60° | 86.0 | 86.4 | 85.2 | met |
+| ota1 phase margin, hold phase | ≥ 45° | 61.7 | 61.2 | 59.4 | met |
+| ota1 common-mode loop margin | ≥ 45° | 88.8 | 87.1 | 89.3 | met |
+| ota1 output common mode against VCMO (project row) | ±10 mV | 0.80 | 0.47 | 0.61 | met |
+| First integrator settling to 0.5 % (integrator1_step) | ≤ 100 ns | 75.9 | 93.8 | 61.3 | met |
 | ota2 phase margin, integrating phase (ota2_loop) | ≥ 60° | 84.0 | 84.7 | 82.9 | met |
-| ota2 phase margin, hold phase | ≥ 45° | 81.8 | 83.4 | 80.0 | met |
-| ota2 common-mode loop margin | ≥ 45° | 83.6 | 82.2 | 84.3 | met |
+| ota2 phase margin, hold phase | ≥ 45° | 87.6 | 92.2 | 85.3 | met |
+| ota2 common-mode loop margin | ≥ 45° | 86.0 | 86.2 | 86.1 | met |
 | Bias start-up, 1 µs ramp (bias_startup) | ≤ 10 µs | 0.64 | 0.71 | 0.39 | met |
-| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.754 | 0.750 | 0.750 | met |
-| Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 195.0 | | | met |
-| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 7.64 | 8.88 | 8.24 | missed, pending |
+| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.750 | 0.750 | 0.754 | met |
+| Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 215.7 | | | met |
+| Calibration error, input shorted (integrator1_offset, project row) | ≤ 6 µV | 3.72 | 3.34 | 4.44 | met |
+| Charge per bit transition (integrator1_transition, project row) | ≤ 4 µV | 3.73 | 2.81 | 3.76 | met |
+| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 5.22 | 4.68 | 5.54 | met |
+| Same with INN on ground (low-side connection, project row) | ≤ 6 µV | 1.66 | 0.77 | 0.83 | met |
 | SNDR, calibrated offset, model agreement | | | | | pending: model not built |
 | Logic testbench, reset test, flow slack and violations | | | | | pending: logic not built |
 
-The start-up time with the 100 µs ramp is 0 at every corner, because the bias is already up when the supply crosses 1.08 V. At +15 mV the density is 193 ones in 256 at tt and 192 at ss_cold and ff_hot. The DAC step that integrator1_step measures at zero input is 29.99 mV at tt, 29.97 mV at ss_cold and 29.54 mV at ff_hot, against 30 mV nominal.
+In 10 fixed-seed mismatch samples at tt, the calibration error lies between 2.54 µV and 4.51 µV (at most 15 µV), ota1's output common mode between −3.87 mV and 5.03 mV, and its common-mode loop margin above 88.8°. The offset before calibration has a sigma of 92 µV over those samples. The drift in calibration moves by 0.22 µV, 0.25 µV and 0.32 µV per mV of INN at tt, ss_cold and ff_hot. At +15 mV the density is 192 ones in 256 at tt and ss_cold and 193 at ff_hot. The supply current at ss_cold and ff_hot is 157.4 µA and 300.8 µA, because IB1 follows the bias core. The DAC step at zero input is 30.25 mV at tt, 30.21 mV at ss_cold and 30.29 mV at ff_hot, against 30 mV nominal.
 
-The supply current split below comes from each block's own testbench at tt, so it adds up to a little more than the whole modulator's 195.0 µA (the clock generator's testbench drives estimated switch-gate loads).
+The layout moved these figures from the schematic (runs named in `doc/design_notes.rst`, schematic without wire loads on ota1 and switchcap1):
+
+| Figure | Schematic, tt / ss_cold / ff_hot | Extracted, tt / ss_cold / ff_hot |
+|---|---|---|
+| First integrator settling | ss_cold 80.6 ns | 75.9 / 93.8 / 61.3 ns |
+| Calibration error | 0.75 / 1.76 / 2.98 µV | 3.72 / 3.34 / 4.44 µV |
+| Shift of the calibration drift, ±30 mV | 0.58 / 1.45 / 0.55 µV | 5.22 / 4.68 / 5.54 µV |
+| Charge per bit transition | 1.6 / 2.4 / 1.3 µV | 3.73 / 2.81 / 3.76 µV |
+
+`make common-mode` on the extracted first integrator misses the two calibration-shift rows at an input common mode of −0.1 V (up to 11.9 µV and 14.2 µV at ff_hot), which stands in `signoff/pending`. `make crossings` meets every row at the four crossing corners on the drawn core.
+
+The supply current split below comes from each block's own testbench at tt on the first cut, before the ota1 tail grew from 24 to 28 units, so ota1's share is now larger (182.4 µA in `ota1_loop`).
 
 | Block | µA at tt | Testbench |
 |---|---|---|
-| ota1 | 161.7 | ota1_loop |
+| ota1 (first cut) | 161.7 | ota1_loop |
 | ota2 | 20.5 | ota2_loop |
 | clock generator with its estimated loads | 16.9 | clockgen_phases |
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-The last clean-clone run of `.ci/run` (empty HOME, 8 cores) took 85 minutes of wall time (5,129 s) and 417 CPU minutes, and ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for seishuntmod. That is over the 200 CPU minutes a CI run may take, and a 2-core machine would need about 210 minutes, past CI's 120. The whole-modulator runs doubled once the extracted first integrator went into them. This stands in `signoff/pending`. ngspice's analysis time per bench in that run, in CPU seconds:
+The clean-clone run of `.ci/run` at commit bf69f77 (empty HOME, 8 cores) took 38 minutes of wall time (2,257 s) and 175 CPU minutes. A 2-core machine would need about 90 minutes. ngspice's analysis time per bench in that run, in CPU seconds (with 8 benches sharing 8 cores, a bench takes up to 1.7 times its time alone):
 
 | Bench | tt | ss_cold | ff_hot | 10 mismatch samples at tt | CPU minutes |
 |---|---|---|---|---|---|
-| modulator_dc | 4,653 | 4,587 | 4,743 | | 233.0 |
-| integrator1_offset | 242 | 251 | 289 | 2,395 | 52.9 |
-| ota1_loop (seishuntmod) | 271 | 62 | 9 | 1,732 | 34.6 |
-| integrator1_transition | 594 | 602 | 690 | | 31.4 |
-| integrator1_cal | 364 | 404 | 361 | | 18.8 |
-| integrator1_step | 282 | 267 | 323 | | 14.5 |
-| ota1_loop (integrator1, extracted) | 269 | 64 | 8 | | 5.7 |
-| ota2_loop, bias_startup | 23 | 19 | 12 | | 0.9 |
+| modulator_dc | 2,076 | 2,030 | 2,146 | | 104.2 |
+| integrator1_offset | 109 | 110 | 112 | 1,150 | 24.7 |
+| integrator1_transition | 259 | 260 | 247 | | 12.8 |
+| integrator1_step | 206 | 207 | 207 | | 10.3 |
+| ota1_loop (seishuntmod) | 38 | 39 | 3 | 510 | 9.8 |
+| integrator1_cal | 149 | 152 | 141 | | 7.4 |
+| ota1_loop (integrator1) | 20 | 25 | 2 | | 0.8 |
+| ota2_loop, bias_startup | 9 | 14 | 21 | | 0.7 |
 
-The Results table above comes from the first cut and is not yet restated for the drawn core. The rows newly judged on the extracted first integrator are in `doc/design_notes.rst`, and the two missed there (cal_error at ff_hot, cal_input_short) stand in `signoff/pending`.
+With the model's 35 CPU minutes still to come, the design would need about 210, over the 200 that a CI run may take, so the budget stays in `signoff/pending`.
 
 ## Blocks
 
@@ -94,7 +109,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file.
 
 You need the sign-off command `signoff`, which this project uses as its only sign-off: it runs the testbenches at the corners and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`). You also need ngspice, KLayout, Magic and Netgen with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and make. The Python packages (numpy, scipy, pytest) are installed by the commands themselves.
 
-Run the whole modulator on transistors at the typical corner, which prints the ones density at +15 mV and the supply current (320 clocks of transient, about 40 minutes on one core):
+Run the whole modulator on transistors at the typical corner, which prints the ones density at +15 mV and the supply current (320 clocks of transient, about 35 minutes on one core):
 
     make modulator
 
@@ -102,7 +117,7 @@ Run the tests, which are what CI runs (pytest, the layout of the first integrato
 
     make test
 
-`make layout` draws ota1 and switchcap1 into `build/layout/` (`make layout-plot` redraws the pictures below). `make switch-ron` sweeps the on-resistance of every switch over its voltage range at ss_cold, `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges defined in `benches/crossings.toml`, and `make common-mode` runs the first-integrator testbenches at an input common mode of −0.1 V and 0.1 V at every corner. These run outside CI, and their recorded results are in `doc/design_notes.rst`.
+`make layout` draws ota1 and switchcap1 into `build/layout/`, extracts them with `signoff extract` and merges their parallel fingers into the netlists that the testbenches simulate (`make layout-plot` redraws the pictures below). `make switch-ron` sweeps the on-resistance of every switch over its voltage range at ss_cold, `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges defined in `benches/crossings.toml`, and `make common-mode` runs the first-integrator testbenches at an input common mode of −0.1 V and 0.1 V at every corner. These run outside CI, and their recorded results are in `doc/design_notes.rst`.
 
 ## Layout of the project
 
@@ -111,7 +126,8 @@ Run the tests, which are what CI runs (pytest, the layout of the first integrato
 | circuits/ | one block a file, hand-written SPICE |
 | benches/ | plain ngspice decks, and the fixture and operating-point paths that the first-integrator decks include |
 | measure/ | Python measurements of waveforms (settling, ones density, supply current), with tests in tests/ |
-| layout/ | the klayout.db script that draws ota1 and switchcap1, and its picture script |
+| layout/ | the klayout.db script that draws ota1 and switchcap1, the script that merges the fingers of their extracted netlists, and the picture script |
 | signoff/ | the sign-off configurations (seishuntmod.toml for the modulator, integrator1.toml for DRC, LVS and extraction of the drawn core), the copied specification limits, and the open items |
 | tests/faults/ | the planted faults, as patches |
+| tests/cases/ | small netlists that the tests read |
 | doc/ | design review, design notes and layout pictures |
