@@ -232,6 +232,6 @@ item stands in ``signoff/pending`` and the table says so.
        whole modulator and flipped 16 of 100 bits at ss_cold, so it was not
        adopted. The drawn cells are simulated from a netlist whose parallel
        fingers are merged (``layout/reduce.py``), which brought the whole
-       modulator at tt from 4,653 s to 1,940 s of analysis.
+       modulator at tt from 4,653 s to 1,940 s of analysis (run alone).
      - CPU table in the README, from the last clean-clone CI run; the trial
        and the merge in the design notes; tests of ``layout/reduce.py``.

@@ -18,7 +18,7 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
 
 ## Results
 
-The figures below come from the last clean-clone run of `.ci/run` (commit bf69f77, `signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. In that run the post of `modulator_dc` at ff_hot refused a waveform in which three rows printed the same time, so the density row gave no value there. The measurement now keeps the last of such rows, and the figure in the table is `measure/density.py` run on that run's waveform.
+The figures below come from clean-clone runs of `.ci/run` at commits bf69f77 and f9f56fb, which gave the same figures (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. In the first of these runs the post of `modulator_dc` at ff_hot refused a waveform in which three rows printed the same time. The measurement now keeps the last of such rows (design notes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -64,20 +64,20 @@ The supply current split below comes from each block's own testbench at tt on th
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-The clean-clone run of `.ci/run` at commit bf69f77 (empty HOME, 8 cores) took 38 minutes of wall time (2,257 s) and 175 CPU minutes. A 2-core machine would need about 90 minutes. ngspice's analysis time per bench in that run, in CPU seconds (with 8 benches sharing 8 cores, a bench takes up to 1.7 times its time alone):
+The clean-clone run of `.ci/run` at commit f9f56fb (empty HOME, 8 cores) took 37 minutes of wall time (2,248 s) and 185 CPU minutes. It ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for seishuntmod, with every figure of the table above (the density at ff_hot now measured in the run, 0.754). A 2-core machine would need about 95 minutes. ngspice's analysis time per bench in that run, in CPU seconds (with 8 benches sharing 8 cores, a bench takes up to 1.7 times its time alone):
 
 | Bench | tt | ss_cold | ff_hot | 10 mismatch samples at tt | CPU minutes |
 |---|---|---|---|---|---|
-| modulator_dc | 2,076 | 2,030 | 2,146 | | 104.2 |
-| integrator1_offset | 109 | 110 | 112 | 1,150 | 24.7 |
-| integrator1_transition | 259 | 260 | 247 | | 12.8 |
-| integrator1_step | 206 | 207 | 207 | | 10.3 |
-| ota1_loop (seishuntmod) | 38 | 39 | 3 | 510 | 9.8 |
-| integrator1_cal | 149 | 152 | 141 | | 7.4 |
-| ota1_loop (integrator1) | 20 | 25 | 2 | | 0.8 |
-| ota2_loop, bias_startup | 9 | 14 | 21 | | 0.7 |
+| modulator_dc | 2,116 | 2,110 | 2,145 | | 106.2 |
+| integrator1_offset | 130 | 124 | 111 | 1,153 | 25.3 |
+| integrator1_transition | 281 | 278 | 272 | | 13.8 |
+| ota1_loop (seishuntmod) | 20 | 25 | 2 | 626 | 11.2 |
+| integrator1_cal | 171 | 171 | 146 | | 8.1 |
+| integrator1_step | 147 | 142 | 149 | | 7.3 |
+| ota1_loop (integrator1) | 19 | 23 | 3 | | 0.7 |
+| ota2_loop, bias_startup | 7 | 10 | 12 | | 0.5 |
 
-With the model's 35 CPU minutes still to come, the design would need about 210, over the 200 that a CI run may take, so the budget stays in `signoff/pending`.
+With the model's 35 CPU minutes still to come, the design would need about 220, over the 200 that a CI run may take, so the budget stays in `signoff/pending`.
 
 ## Blocks
 
