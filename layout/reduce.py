@@ -111,14 +111,14 @@ def reduce(path):
                 counts["mos_in"] += 1
                 drain, gate, source, bulk = nodes
                 fingers = int(round(number(params.get("ng", "1"), where)))
-                finger_w = number(params["w"], where) / fingers
+                width = number(params["w"], where)
                 rest = tuple((k, v) for k, v in params.items() if k not in SUMMED_KEYS)
-                key = (model, gate, bulk, frozenset((drain, source)), round(finger_w * 1e9), rest)
-                group = groups.setdefault(key, {"name": name, "order": len(body), "w": 0.0, "ng": 0,
-                                                "area": {}, "perim": {}, "ends": (drain, source)})
-                if group["order"] == len(body):
+                key = (model, gate, bulk, frozenset((drain, source)), round(width / fingers * 1e9), rest)
+                if key not in groups:
+                    groups[key] = {"name": name, "w": 0.0, "ng": 0, "area": {}, "perim": {}, "ends": (drain, source)}
                     body.append(key)
-                group["w"] += number(params["w"], where)
+                group = groups[key]
+                group["w"] += width
                 group["ng"] += fingers
                 for node, area, perim in ((drain, "ad", "pd"), (source, "as", "ps")):
                     group["area"][node] = group["area"].get(node, 0.0) + number(params.get(area, "0"), where)
@@ -141,13 +141,11 @@ def reduce(path):
         model, gate, bulk, _, _, rest = item
         drain, source = group["ends"]
         counts["mos_out"] += 1
-        params = [f"w={group['w']:.6g}", f"ng={group['ng']}"]
-        if drain == source:
-            params += [f"ad={group['area'][drain] / 2:.6g}", f"pd={group['perim'][drain] / 2:.6g}",
-                       f"as={group['area'][drain] / 2:.6g}", f"ps={group['perim'][drain] / 2:.6g}"]
-        else:
-            params += [f"ad={group['area'][drain]:.6g}", f"pd={group['perim'][drain]:.6g}",
-                       f"as={group['area'][source]:.6g}", f"ps={group['perim'][source]:.6g}"]
+        # A device with drain on source holds both ends' areas on one net, split evenly
+        share = 2 if drain == source else 1
+        params = [f"w={group['w']:.6g}", f"ng={group['ng']}",
+                  f"ad={group['area'][drain] / share:.6g}", f"pd={group['perim'][drain] / share:.6g}",
+                  f"as={group['area'][source] / share:.6g}", f"ps={group['perim'][source] / share:.6g}"]
         params += [f"{k}={v}" for k, v in rest]
         out.append(" ".join([group["name"], drain, gate, source, bulk, model] + params))
     out += tail
