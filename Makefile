@@ -6,14 +6,14 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup modulator test pytest signoff pending switch-ron crossings common-mode clean
+.PHONY: setup modulator test pytest signoff pending switch-ron crossings common-mode clean model-build model-sweeps plots logic-reset logic-bench flow
 
 # Install the Python packages that the measurements import
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # Whole modulator on transistors at the typical corner
-modulator: setup
+modulator: setup layout model-build
 	$(SIGNOFF) sim signoff/seishuntmod.toml modulator_dc --corner tt --out build/modulator
 
 # Everything that CI runs
@@ -22,7 +22,7 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: layout model-build
 	@for config in $(CHECKED); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -66,3 +66,32 @@ layout: layout-gds
 # Pictures of the first-integrator layout for the documents
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -n sg13g2 -r layout/plot.py
+
+# Real-number model and the calibration logic's testbench, built once before sign-off
+VERILATOR_FLAGS := --binary --timing -O2 -j 2 --timescale 1ns/1ps
+model-build:
+	mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module model_tb -Mdir build/model/obj_model -o ../Vmodel_tb \
+		model/modulator.sv model/model_tb.sv rtl/offset_cal.sv > build/model/model_tb.log 2>&1 \
+		|| { tail -n 20 build/model/model_tb.log; exit 1; }
+	verilator $(VERILATOR_FLAGS) --top-module logic_bench -Mdir build/model/obj_logic -o ../logic_bench \
+		rtl/offset_cal.sv model/modulator.sv benches/logic_bench.sv > build/model/logic_bench.log 2>&1 \
+		|| { tail -n 20 build/model/logic_bench.log; exit 1; }
+
+# Model without chopping, DC sweep, overload recovery and SNDR against level, with every block run
+model-sweeps: setup layout model-build
+	$(SIGNOFF) sim signoff/seishuntmod.toml model_sweeps --corner tt,ss_cold,ff_hot --samples 0 --out build/model_sweeps -j $(JOBS)
+
+# Datasheet plots from the last sign-off run and make model-sweeps
+plots: setup
+	$(PYTHON) doc/plots.py
+
+# Calibration logic: Icarus reset test, Verilator testbench around the model, OpenROAD flow
+logic-reset:
+	bash benches/logic_reset.sh
+
+logic-bench: model-build
+	bash benches/logic_bench.sh
+
+flow:
+	bash flow/run.sh

@@ -46,6 +46,10 @@ cdout doutc 0 25f
 * ff_hot with 'timestep too small' on vdd.
 .options rshunt=1e12
 
+* Lower gmin to 1e-14 S, because with C_S1 drawn smaller (a planted fault) the first step after the
+* operating-point paths open stopped with 'timestep too small' on vdd at ss_cold.
+.options gmin=1e-14
+
 * operating point with both integrators reset
 xop1 xint1.xp xint1.xn x1p x1n vcmi vcmo xint1.xota.cmfb xint1.xota.vbn opstart
 xop2 xint2.xp xint2.xn x2p x2n vcmi vcmo xint2.xota.cmfb xint2.xota.vbn opstart

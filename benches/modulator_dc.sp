@@ -40,9 +40,9 @@ cdl dl 0 2f
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(dout) i(vdd)
+save v(clk) v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ch)
 run
-wrdata modulator_dc.txt v(clk) v(dout) i(vdd)
+wrdata modulator_dc.txt v(clk) v(dout) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ch)
 rusage time
 .endc
 .end

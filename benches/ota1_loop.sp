@@ -269,6 +269,9 @@ repeat 2
     let thph = 180/pi*cph(th)
     let tciph = 180/pi*cph(tci)
     let tchph = 180/pi*cph(tch)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ota1_loop_gain.txt tidb tiph thdb thph
     let fui = -1
     let fuh = -1
     let fuci = -1

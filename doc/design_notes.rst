@@ -428,6 +428,115 @@ Calibration rows at −0.1 V on the drawn core
    with the low-side connection from 9.23 µV to 13.5 µV, so the stacked
    ties were not adopted. The case stands in ``signoff/pending``.
 
+Real-number model
+-----------------
+
+The model (``model/modulator.sv``) takes its parameters from block runs at
+the run's corner, made by ``model/params.py`` inside the bench that uses them:
+ota1 and ota2 gain, closed-loop bandwidth and ``.noise`` (``model/*_params.sp``),
+the comparator's switching point on a slow ramp, and the offsets of the first
+integrator in both modes from ``benches/integrator1_offset.sp`` with the run's
+mismatch sample. kT/C comes from the drawn C_S1 and C_D1, counted in the
+switchcap1 netlist that the run simulates, and the corner's unit capacitance.
+
+Flicker noise read as white
+   The first cut took ota1's density at 1 MHz as its white noise. At ff_hot
+   the flicker of the input pair is still 3.7e-17 V²/Hz there, more than the
+   2.0e-17 V²/Hz of white noise, so the OTA's sampled noise read 2.23 µV in
+   band and the SNDR 73.7 dB at ff_hot (model bench, extracted). The script
+   now splits each share into W + K/f from the spot densities at 1 kHz and
+   1 MHz, which gives 1.32 µV and 75.4 dB. The split assumes a 1/f slope
+   between the two points.
+
+Device noise counted twice
+   ngspice lists each device's output noise and then each of its sources
+   under the same prefix, so the first sum of ota1's devices came to twice
+   the total. The script keeps the shortest name of each device, and a test
+   case holds a device with its sources.
+
+Kit models missing in the script's decks
+   ngspice started by the parameter script found no PSP model, because the
+   kit's compiled device models are loaded by a start-up file. The script
+   writes a ``.spiceinit`` with the kit's ``osdi`` lines and one thread into
+   each run folder.
+
+Comparator ramp stopped
+   The comparator's offset ramp stopped with 'timestep too small' on the
+   comparator's supply at a LATCH edge. The deck now feeds both supplies
+   through 1 Ω and 10 pF and shunts every node with 1 TΩ, as the other
+   transient decks do.
+
+State read past the end of the run
+   The whole-modulator command read the integrator states up to clock 320,
+   110 ns beyond the end of the 80.01 µs run, and failed after 1,958 s of
+   simulation at tt. It now reads clocks 64 to 319.
+
+Model and transistors at +15 mV
+   The agreement is 0, 0 and 0.0039 (one bit in 256) at tt, ss_cold and
+   ff_hot in the CI run at 36c753d. Started from the transistor run's x1 = −22.76 mV, x2 = −3.31 mV, last bit
+   and chopper phase at clock 64 (tt, extracted), the model repeats the
+   transistor bitstream exactly for 24 clocks, then differs at a marginal
+   decision. Over clocks 64 to 319 both give 192 ones. The model runs
+   without noise there, because the transistor transient is noiseless.
+
+Recorded runs of ``make model-sweeps``
+   These ran at commit bd45430, before the fixture's gmin change below. The
+   runs add the charge per bit transition and the integrator leak from
+   ``benches/integrator1_transition.sp`` and the change of the calibration
+   drift with INN from ``benches/integrator1_cal.sp`` to the model. At tt,
+   ss_cold and ff_hot (extracted first integrator, one seed):
+
+   ========================================  =======  =======  =======
+   Figure                                    tt       ss_cold  ff_hot
+   ========================================  =======  =======  =======
+   SNDR, sign-off parameters (dB)            75.6     76.6     75.4
+   SNDR with E and the INN term (dB)         75.3     76.4     75.3
+   SNDR without chopping (dB)                65.4     66.9     61.2
+   E, charge per transition (µV)             3.73     2.81     3.76
+   Integrator leak (ppm a clock)             266      155      496
+   DC sweep, reading less input, ±29 mV (µV) 114-122  86-95    148-159
+   Overload recovery from +35 mV (clocks)    9        6        13
+   ========================================  =======  =======  =======
+
+   The charge per transition costs about 0.3 dB. Without chopping, the input
+   pair's flicker noise takes the SNDR 10 dB to 14 dB below the limit, as
+   the design review's first finding expected. The DC sweep is linear from
+   −30 mV to +30 mV, and pins beyond ±31 mV.
+
+Offset run stopped in the planted fault
+   With C_S1 drawn with 12 or 8 units a side (the fault ``cs1_eight_units``),
+   the offset run stopped at ss_cold 3.1 ns into the transient, with
+   'timestep too small' on vdd, just after the operating-point paths open.
+   The fault then left the ``sndr`` row without a figure at ss_cold, which
+   signoff does not count as a catch. Each of a tighter relative tolerance
+   (5e-5), trapezoidal integration, a 0.1 ns step limit and gmin = 1e-14 S
+   took the run past that point. A retry of a stopped run with the tighter
+   tolerance was tried in the parameter script and removed, because signoff
+   voids a run whose output shows an ngspice error, and the first attempt's
+   error would stand. The first-integrator fixture now sets gmin to 1e-14 S,
+   with which the fault's run finished in 107.5 s of analysis against 111.8 s
+   for the design's own run. The change moved the first-integrator figures
+   by up to 0.35 µV (CI at 36c753d against bd45430): calibration error 3.72,
+   3.34, 4.44 µV to 3.65, 3.84, 4.46 µV, charge per transition 3.73, 2.81,
+   3.76 µV to 3.38, 2.72, 3.76 µV, at tt, ss_cold and ff_hot.
+
+Calibration logic
+-----------------
+
+Signed ports in the flow
+   With ``offset_word`` and ``count`` declared as signed ports, Yosys wrote
+   ``output signed [15:0]`` into its netlist and OpenSTA stopped at the
+   flow's first step with a syntax error (STA-0171). The ports are plain
+   vectors that carry two's-complement values, and the testbenches read them
+   as signed.
+
+Fault of the logic not caught once
+   A first copy of the project with the logic fault applied gave no
+   failures after ``make model-build``. A second copy, whose build compiled
+   the testbench afresh, gave 9 failures in the first run alone. The cause
+   was not pinned down, so the fault's build removes ``build/model`` before
+   ``make model-build``.
+
 Testbenches
 -----------
 
@@ -492,3 +601,31 @@ Measure results not visible to the control section
    used in ``let`` expressions of the control section, and ``v(a,b)`` was
    not accepted by ``.meas``. The calibration testbench measures each node
    with ``meas`` inside the control section.
+
+Shorter first-integrator offset run
+   To save CPU time in the model's 33 runs, the offset run was cut from 15 to
+   13 clocks (normal, calibration, calibration, normal at clocks 2, 5, 8 and
+   11, one repeated bit). Its calibration error rose from 3.72, 3.34 and
+   4.44 µV to 7.01, 6.09 and 6.15 µV at tt, ss_cold and ff_hot, and the
+   chopper-correlated drift from 5.3 µV to 8.8 µV at tt, because x1 sat a
+   full DAC step apart in the two segments of each mode. The 15-clock run is
+   kept.
+
+Step limit of the offset run
+   Also for CPU time, the offset run's step limit was raised from 0.2 ns.
+   Against a 0.1 ns run (136 s of analysis at tt), the calibration error
+   was 3.77 µV at 0.1 ns, 3.72 µV at 0.2 ns, 3.22 µV at 0.3 ns (85 s) and
+   3.14 µV at 0.4 ns (73 s) at tt, and 4.58, 4.44 and 4.12 µV at ff_hot for
+   0.1, 0.2 and 0.3 ns. The 0.2 ns limit is kept, because a larger one moves
+   the calibration error by half a microvolt.
+
+CPU time of the CI run
+   The CI run at 36c753d took 239 CPU minutes against the 200 allowed. The
+   whole modulator takes 112 of them and the model's 33 runs 67, of which 55
+   go to the first-integrator offset run that each model run must make with
+   its own mismatch sample. Three attempts were recorded: merged parallel
+   fingers in the extracted netlists (whole modulator at tt from 4,653 s to
+   1,940 s alone), a 13-clock offset run and a larger step limit (both
+   above, rejected for the error they added). Moving the 10 sampled offset
+   runs into the model bench saved the 19 CPU minutes that they took as a
+   bench of their own.

@@ -6,7 +6,7 @@ design work, by reading and hand calculation, with one single-device ``.noise``
 run for the first finding. A second review of the plan added two cases
 (C1 and C2). The first transistor-level cut was then reviewed by reading its
 netlists and benches and by short variant runs, which gave cases R1 to R10. The table keeps each failing case, its severity, the fix and the
-test or run that covers it. Where the covering part is not built yet, the
+test or run that covers it. Where a covering run is left out of CI, the
 item stands in ``signoff/pending`` and the table says so.
 
 .. list-table::
@@ -25,8 +25,9 @@ item stands in ``signoff/pending`` and the table says so.
      - blocking
      - ota1 is chopped at fs/2 (see C1 for where the switches sit).
      - ``benches/ota1_noise.sp`` (an unchopped ``.noise`` estimate, no row);
-       the ``sndr`` row on the model and one model run without chopping, both
-       pending until the model exists.
+       the ``sndr`` row on the model (``model/bench.py``) at every corner; the
+       model run without chopping in ``make model-sweeps``, recorded in the
+       design notes.
    * - 2
      - Settling had no margin at ss_cold once the DAC step through C_I1, the
        top-plate switch, the P2D delay and two-pole settling were counted.
@@ -74,29 +75,35 @@ item stands in ``signoff/pending`` and the table says so.
      - serious
      - C_S1 = C_I1 = 13.2 pF, budget restated at ff_hot (75.0 dB), distortion
        below −85 dBc.
-     - ``sndr`` row at every corner with the OTA noise from ``.noise``,
-       pending until the model exists.
+     - ``sndr`` row at every corner, with kT/C from the drawn C_S1 and C_D1
+       and the corner's unit capacitance, and the OTA noise from ``.noise``
+       at the corner (``model/ota1_params.sp``, ``model/ota2_params.sp``).
    * - 8
      - The DAC step alone kicks 12.4 mV a side, and \|u − y\| = 2 FS kicks
        25 mV, which cuts off the output branches for a few ns. A bench with
        the bit alternating at zero input never shows it.
      - minor
-     - The settling bench adds −FS input against +FS, and the model takes a
-       slew limit.
+     - The settling bench adds −FS input against +FS. The model carries
+       linear settling from ota1's closed-loop bandwidth and clips at the
+       OTA swing, but takes no slew limit, because the 60 mV step settles
+       only 2.3 ns later than the 30 mV step at tt (75.9 ns against 73.6 ns).
      - ``integrator1_settling``, both cases of ``benches/integrator1_step.sp``.
    * - 9
      - The DAC level equals FS, so +30 mV with +0.5 mV of offset overloads the
        loop and the window count pins.
      - minor
      - The datasheet states the linear range and the overload recovery.
-     - Model DC sweep and overload-recovery run, pending until the model
-       exists.
+     - Model DC sweep from −35 mV to 35 mV and the overload-recovery run
+       (``make model-sweeps``), recorded in the design notes and the
+       datasheet.
    * - 10
      - The agreement limit of 0.01 is 2.56 counts in 256, while random start
        states alone spread the count by 2.
      - minor
      - The model starts from the transistor run's x1 and x2 at clock 64.
-     - ``model_agreement``, pending until the model exists.
+     - ``model_agreement`` on ``benches/modulator_dc.py``, which starts the
+       model from the transistor run's x1, x2, last bit and chopper phase at
+       clock 64.
    * - 11
      - At 85 °C, with 20 mV across the shunt in calibration, the open INP
        switch leaks about 16 µV into the offset word.
@@ -118,7 +125,9 @@ item stands in ``signoff/pending`` and the table says so.
      - minor
      - The model is built once before sign-off, and the fault that moves a
        model figure names the SNDR row.
-     - CI duration recorded in the README; model pending.
+     - CI duration and each bench's CPU time recorded in the README; the
+       model is built by ``make model-build``, and the fault
+       ``cs1_eight_units`` names the ``sndr`` row.
    * - C1
      - Choppers at the gates and at the folding nodes leave the PMOS output
        sources (and the NMOS sinks, if the switches sit in the pair's drains)
@@ -131,8 +140,10 @@ item stands in ``signoff/pending`` and the table says so.
        sits between each PMOS source and its cascode. The model must chop
        only the ``.noise`` contributions of devices inside the choppers and
        add the rest at baseband.
-     - ``benches/ota1_noise.sp`` (estimate); the model rule is pending with
-       the model.
+     - ``benches/ota1_noise.sp`` (estimate); ``model/params.py`` sorts the
+       ``.noise`` contributions of ``model/ota1_params.sp`` by device, chops
+       those of devices with a terminal on ga, gb, fa, fb, da or db, and adds
+       the rest at baseband (its test ``test_noise_shares_split_by_nets``).
    * - C2
      - No transistor bench runs with CAL high. An INP switch not gated off by
        CAL would sample about 7.5 mV at +15 mV on the shunt, store a word of
@@ -166,7 +177,9 @@ item stands in ``signoff/pending`` and the table says so.
        E, the mean bit, the bit-chopper correlation, the integrator leak and
        a slow drift of the bias.
      - ``transition_error`` on ``benches/integrator1_transition.sp`` at
-       every corner, E at most 4 µV.
+       every corner, E at most 4 µV. The model carries E only in the runs
+       of ``make model-sweeps``, because the sign-off model runs leave the
+       pattern run out for CPU time (listed in ``signoff/pending``).
    * - R3
      - The settling measurement took its final value 1 ns before P2 falls
        and its initial value inside the P1D transient.
@@ -220,8 +233,10 @@ item stands in ``signoff/pending`` and the table says so.
        prints the drift's change per mV of INN in calibration
        (``cm_per_mv_cal_uv``).
      - ``cal_input_short`` and ``low_side_shift`` on
-       ``benches/integrator1_cal.sp``; the model and datasheet items stay
-       pending with the model.
+       ``benches/integrator1_cal.sp``. The model adds the measured change of
+       the calibration drift with INN in ``make model-sweeps`` (the sign-off
+       model runs keep INN on ground, where it has no effect), and the
+       datasheet states it.
    * - R9
      - The whole-modulator run costs 35 to 40 CPU minutes a corner, and the
        finished design at first-cut bench lengths would need about 400.
@@ -235,3 +250,16 @@ item stands in ``signoff/pending`` and the table says so.
        modulator at tt from 4,653 s to 1,940 s of analysis (run alone).
      - CPU table in the README, from the last clean-clone CI run; the trial
        and the merge in the design notes; tests of ``layout/reduce.py``.
+   * - R10
+     - A failed model or parameter run inside the whole-modulator bench voids
+       its met density and current rows, and a post script can neither carry
+       the model nor reach the kit header.
+     - serious
+     - ``benches/modulator_dc.py`` is a command bench that runs the whole
+       modulator, the block runs of ``model/params.py`` (shared with the
+       ``model`` bench, which prints the same parameters) and the model. The
+       block decks have package decoupling and 1 TΩ node shunts, and were
+       run at ff_hot.
+     - Failure paths of the command on a short case in
+       ``tests/test_model.py`` (ngspice failing, a short and a garbled
+       waveform, a failed block run); ``modulator_dc`` at every corner.

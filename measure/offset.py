@@ -47,6 +47,18 @@ def logic(time, signal, instants, vdd, name):
     return np.array(values)
 
 
+def read_clocks(path, vdd):
+    """x1 held in every whole clock, with the bit and the chopper phase (+1 or -1) of its integrating phase."""
+    wave = read(path, ["time", "v(clk)", "v(p1d)", "v(ch)", "v(y)", "v(x1p)", "v(x1n)"])
+    time = wave["time"]
+    instants = clocks(time, wave["v(clk)"], wave["v(p1d)"], vdd)
+    x1 = wave["v(x1p)"] - wave["v(x1n)"]
+    holds = np.array([value_at(time, x1, when) for when in instants[:, 0]])
+    bits = logic(time, wave["v(y)"], instants[:, 1], vdd, "Y")
+    chopper = logic(time, wave["v(ch)"], instants[:, 1], vdd, "CH")
+    return holds, bits, chopper
+
+
 def segment(holds, bits, chopper, first, last, name):
     """Drift per clock over clocks first to last - 1, with the pattern's transition rate, mean bit and
     correlation with the chopper phase. The segment is one or more whole periods of its pattern, so the
@@ -121,13 +133,7 @@ def main(arguments=None):
     print(f"offset: reading {options.waveform}", file=sys.stderr)
     printed = []
     try:
-        wave = read(options.waveform, ["time", "v(clk)", "v(p1d)", "v(ch)", "v(y)", "v(x1p)", "v(x1n)"])
-        time = wave["time"]
-        instants = clocks(time, wave["v(clk)"], wave["v(p1d)"], options.vdd)
-        x1 = wave["v(x1p)"] - wave["v(x1n)"]
-        holds = np.array([value_at(time, x1, when) for when in instants[:, 0]])
-        bits = logic(time, wave["v(y)"], instants[:, 1], options.vdd, "Y")
-        chopper = logic(time, wave["v(ch)"], instants[:, 1], options.vdd, "CH")
+        holds, bits, chopper = read_clocks(options.waveform, options.vdd)
         groups = {}
         for text in options.segment:
             parts = text.split(":")

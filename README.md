@@ -1,6 +1,6 @@
 # seishuntmod
 
-seishuntmod is a second-order, single-bit, switched-capacitor delta-sigma modulator with a cascade of integrators and feedforward (CIFF), on IHP SG13G2 sg13_lv devices. It digitises the voltage across a low-side battery shunt, ±30 mV differential full scale with its common mode near ground, in a 5 kHz band, for the fuel gauge of a wearable medical patch. It samples at 4 MHz (oversampling ratio 400) from a 1.08 V to 1.32 V supply, from −20 °C to 85 °C. The clock and the references (VREFP = 0.3 V, VREFN = 0 V) come from outside. The first OTA is chopped at fs/2, with its input pair, its NMOS sinks and its PMOS sources inside the choppers. The first integrator (ota1 and switchcap1) is drawn in common centroid and simulated from its extracted layout. A SystemVerilog block that calibrates the remaining offset from the bitstream, the real-number model and the datasheet are not built yet, and they stand in `signoff/pending`.
+seishuntmod is a second-order, single-bit, switched-capacitor delta-sigma modulator with a cascade of integrators and feedforward (CIFF), on IHP SG13G2 sg13_lv devices. It digitises the voltage across a low-side battery shunt, ±30 mV differential full scale with its common mode near ground, in a 5 kHz band, for the fuel gauge of a wearable medical patch. It samples at 4 MHz (oversampling ratio 400) from a 1.08 V to 1.32 V supply, from −20 °C to 85 °C. The clock and the references (VREFP = 0.3 V, VREFN = 0 V) come from outside. The first OTA is chopped at fs/2, with its input pair, its NMOS sinks and its PMOS sources inside the choppers. The first integrator (ota1 and switchcap1) is drawn in common centroid and simulated from its extracted layout. A synthesised SystemVerilog block calibrates the remaining offset from the bitstream, a real-number SystemVerilog model in Verilator carries the transistor-level figures into SNDR and calibrated offset, and `doc/datasheet.rst` is the user guide.
 
 The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c1 : c2 = 1 : 2 : 1, so the integrators carry only shaped quantisation noise.
 
@@ -18,7 +18,7 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
 
 ## Results
 
-The figures below come from clean-clone runs of `.ci/run` at commits bf69f77 and f9f56fb, which gave the same figures (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. In the first of these runs the post of `modulator_dc` at ff_hot refused a waveform in which three rows printed the same time. The measurement now keeps the last of such rows (design notes).
+The figures below come from the clean-clone run of `.ci/run` at commit 36c753d (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -34,23 +34,31 @@ The figures below come from clean-clone runs of `.ci/run` at commits bf69f77 and
 | Bias start-up, 1 µs ramp (bias_startup) | ≤ 10 µs | 0.64 | 0.71 | 0.39 | met |
 | Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.750 | 0.750 | 0.754 | met |
 | Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 215.7 | | | met |
-| Calibration error, input shorted (integrator1_offset, project row) | ≤ 6 µV | 3.72 | 3.34 | 4.44 | met |
-| Charge per bit transition (integrator1_transition, project row) | ≤ 4 µV | 3.73 | 2.81 | 3.76 | met |
-| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 5.22 | 4.68 | 5.54 | met |
-| Same with INN on ground (low-side connection, project row) | ≤ 6 µV | 1.66 | 0.77 | 0.83 | met |
-| SNDR, calibrated offset, model agreement | | | | | pending: model not built |
-| Logic testbench, reset test, flow slack and violations | | | | | pending: logic not built |
+| Model against transistors, ones density (modulator_dc) | ≤ 0.01 | 0.0000 | 0.0000 | 0.0039 | met |
+| SNDR in 5 kHz, −3 dBFS, offset removed (model) | ≥ 74 dB | 75.8 | 76.6 | 75.4 | met |
+| SNDR at tt, stretch (model) | ≥ 80 dB | 75.8 | | | missed, stretch |
+| Offset after calibration, largest of 10 mismatch samples (model) | ≤ 60 µV | 5.52 | 7.36 | 7.37 | met, and the 20 µV stretch |
+| Offset before calibration, sigma of 10 samples (model) | reported | 91.2 | 77.3 | 114.2 | |
+| Calibration error, input shorted (integrator1_offset in the model bench, project row) | ≤ 6 µV | 3.65 | 3.84 | 4.46 | met |
+| Charge per bit transition (integrator1_transition, project row) | ≤ 4 µV | 3.38 | 2.72 | 3.76 | met |
+| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 5.35 | 4.40 | 5.54 | met |
+| Same with INN on ground (low-side connection, project row) | ≤ 6 µV | 1.49 | 0.61 | 0.83 | met |
+| Logic testbench failures (logic_bench) | 0 | 0 | | | met |
+| Outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | met |
+| Flow setup slack, slow and fast corners, 5 % derate (flow) | ≥ 0 ns | 24.63 | | | met |
+| Flow hold slack | ≥ 0 ns | 0.098 | | | met |
+| Routing DRC and antenna violations | 0 | 0 | | | met |
 
-In 10 fixed-seed mismatch samples at tt, the calibration error lies between 2.54 µV and 4.51 µV (at most 15 µV), ota1's output common mode between −3.87 mV and 5.03 mV, and its common-mode loop margin above 88.8°. The offset before calibration has a sigma of 92 µV over those samples. The drift in calibration moves by 0.22 µV, 0.25 µV and 0.32 µV per mV of INN at tt, ss_cold and ff_hot. At +15 mV the density is 192 ones in 256 at tt and ss_cold and 193 at ff_hot. The supply current at ss_cold and ff_hot is 157.4 µA and 300.8 µA, because IB1 follows the bias core. The DAC step at zero input is 30.25 mV at tt, 30.21 mV at ss_cold and 30.29 mV at ff_hot, against 30 mV nominal.
+In 10 fixed-seed mismatch samples at tt, the calibration error lies between 3.09 µV and 4.36 µV (at most 15 µV), and ota1's output common mode and its common-mode loop margin hold their rows. The offset before calibration reaches 291 µV over the 30 samples, with a mean near 90 µV that comes mostly from 0.53 fF of wiring between the INN-side top plate and P1DB in the drawn switchcap1. At +15 mV the transistors give 192 ones in 256 at tt and ss_cold and 193 at ff_hot, and the model, started from the transistors' state at clock 64, gives 192 at each corner. The supply current at ss_cold and ff_hot is 157.4 µA and 300.8 µA, because IB1 follows the bias core. The planted faults are caught: `startup_disconnected` by `bias_startup`, `cs1_eight_units` (C_S1 drawn with 8 units a side) by the `sndr` row, `logic_word_sign` by `logic_bench`, and `cs1_unit_on_ci1` by LVS in `signoff/integrator1.toml`.
 
 The layout moved these figures from the schematic (runs named in `doc/design_notes.rst`, schematic without wire loads on ota1 and switchcap1):
 
 | Figure | Schematic, tt / ss_cold / ff_hot | Extracted, tt / ss_cold / ff_hot |
 |---|---|---|
 | First integrator settling | ss_cold 80.6 ns | 75.9 / 93.8 / 61.3 ns |
-| Calibration error | 0.75 / 1.76 / 2.98 µV | 3.72 / 3.34 / 4.44 µV |
-| Shift of the calibration drift, ±30 mV | 0.58 / 1.45 / 0.55 µV | 5.22 / 4.68 / 5.54 µV |
-| Charge per bit transition | 1.6 / 2.4 / 1.3 µV | 3.73 / 2.81 / 3.76 µV |
+| Calibration error | 0.75 / 1.76 / 2.98 µV | 3.65 / 3.84 / 4.46 µV |
+| Shift of the calibration drift, ±30 mV | 0.58 / 1.45 / 0.55 µV | 5.35 / 4.40 / 5.54 µV |
+| Charge per bit transition | 1.6 / 2.4 / 1.3 µV | 3.38 / 2.72 / 3.76 µV |
 
 `make common-mode` on the extracted first integrator misses the two calibration-shift rows at an input common mode of −0.1 V (up to 11.9 µV and 14.2 µV at ff_hot), which stands in `signoff/pending`. `make crossings` meets every row at the four crossing corners on the drawn core.
 
@@ -64,20 +72,20 @@ The supply current split below comes from each block's own testbench at tt on th
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-The clean-clone run of `.ci/run` at commit f9f56fb (empty HOME, 8 cores) took 37 minutes of wall time (2,248 s) and 185 CPU minutes. It ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for seishuntmod, with every figure of the table above (the density at ff_hot now measured in the run, 0.754). A 2-core machine would need about 95 minutes. ngspice's analysis time per bench in that run, in CPU seconds (with 8 benches sharing 8 cores, a bench takes up to 1.7 times its time alone):
+The clean-clone run of `.ci/run` at commit 36c753d (empty HOME, 8 cores) took 44 minutes of wall time (2,639 s) and 239 CPU minutes (user and system time of the whole run, from `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. A 2-core machine would need about two hours, at the limit where CI is stopped. It ended SIGNOFF PASS for integrator1 and for seishuntmod. ngspice's analysis time per bench in that run, in CPU seconds (with 8 benches sharing 8 cores, a bench takes up to 1.7 times its time alone; the whole modulator at tt took 1,958 s alone):
 
-| Bench | tt | ss_cold | ff_hot | 10 mismatch samples at tt | CPU minutes |
+| Bench | tt | ss_cold | ff_hot | 30 mismatch samples (10 a corner) | CPU minutes |
 |---|---|---|---|---|---|
-| modulator_dc | 2,116 | 2,110 | 2,145 | | 106.2 |
-| integrator1_offset | 130 | 124 | 111 | 1,153 | 25.3 |
-| integrator1_transition | 281 | 278 | 272 | | 13.8 |
-| ota1_loop (seishuntmod) | 20 | 25 | 2 | 626 | 11.2 |
-| integrator1_cal | 171 | 171 | 146 | | 8.1 |
-| integrator1_step | 147 | 142 | 149 | | 7.3 |
-| ota1_loop (integrator1) | 19 | 23 | 3 | | 0.7 |
-| ota2_loop, bias_startup | 7 | 10 | 12 | | 0.5 |
+| modulator_dc (whole modulator, block runs, model) | 2,218 | 2,226 | 2,284 | | 112.1 |
+| model (block runs and model) | 122 | 122 | 130 | 3,642 | 67.0 |
+| integrator1_transition | 252 | 260 | 258 | | 12.8 |
+| ota1_loop (seishuntmod, 10 samples at tt) | 16 | 21 | 3 | 519 | 9.3 |
+| integrator1_cal | 152 | 158 | 167 | | 7.9 |
+| integrator1_step | 126 | 125 | 129 | | 6.3 |
+| planted faults (three in seishuntmod) | | | | | 5.7 |
+| ota1_loop (integrator1), ota2_loop, bias_startup | 23 | 33 | 15 | | 1.2 |
 
-With the model's 35 CPU minutes still to come, the design would need about 220, over the 200 that a CI run may take, so the budget stays in `signoff/pending`.
+Of a model run's 122 s, 100 s go to the first integrator's offset run (`benches/integrator1_offset.sp`), about 10 s to the comparator's ramp and 1 s to the OTA decks; the Verilator model takes under a second. The flow takes about 90 s of wall time and about 100 CPU s, the logic testbench and reset test a few seconds.
 
 ## Blocks
 
@@ -107,27 +115,32 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file.
 
 ## Getting started
 
-You need the sign-off command `signoff`, which this project uses as its only sign-off: it runs the testbenches at the corners and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`). You also need ngspice, KLayout, Magic and Netgen with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 and make. The Python packages (numpy, scipy, pytest) are installed by the commands themselves.
+You need the sign-off command `signoff`, which this project uses as its only sign-off: it runs the testbenches at the corners and holds each figure to the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`). You also need ngspice, KLayout, Magic and Netgen with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Verilator, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and make. The Python packages (numpy, scipy, pytest, matplotlib) are installed by the commands themselves.
 
-Run the whole modulator on transistors at the typical corner, which prints the ones density at +15 mV and the supply current (320 clocks of transient, about 35 minutes on one core):
-
-    make modulator
-
-Run the tests, which are what CI runs (pytest, the layout of the first integrator, `signoff run` on every configuration in `signoff/`, and the list of open items):
+Run the tests, which are what CI runs (pytest, the layout of the first integrator, the model build, `signoff run` on every configuration in `signoff/`, and the list of open items):
 
     make test
 
-`make layout` draws ota1 and switchcap1 into `build/layout/`, extracts them with `signoff extract` and merges their parallel fingers into the netlists that the testbenches simulate (`make layout-plot` redraws the pictures below). `make switch-ron` sweeps the on-resistance of every switch over its voltage range at ss_cold, `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges defined in `benches/crossings.toml`, and `make common-mode` runs the first-integrator testbenches at an input common mode of −0.1 V and 0.1 V at every corner. These run outside CI, and their recorded results are in `doc/design_notes.rst`.
+Run the whole modulator on transistors at the typical corner, then the model from the transistors' state at clock 64, which prints the ones density at +15 mV, the supply current and the model's density error (320 clocks of transient, about 35 minutes on one core):
+
+    make modulator
+
+`make layout` draws ota1 and switchcap1 into `build/layout/`, extracts them with `signoff extract` and merges their parallel fingers into the netlists that the testbenches simulate (`make layout-plot` redraws the layout pictures). `make model-build` compiles the real-number model and the calibration logic's testbench with Verilator, once, before sign-off. `make logic-reset`, `make logic-bench` and `make flow` run the calibration logic's Icarus reset test, its Verilator testbench and the OpenROAD flow on their own.
+
+These run outside CI, and their recorded results are in `doc/design_notes.rst`: `make model-sweeps` runs the model at every corner with every block run, including the charge per bit transition, without chopping, over a DC sweep from −35 mV to 35 mV, through an overload and over input level; `make switch-ron` sweeps the on-resistance of every switch over its voltage range at ss_cold; `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges defined in `benches/crossings.toml`; `make common-mode` runs the first-integrator testbenches at an input common mode of −0.1 V and 0.1 V at every corner. `make plots` draws the datasheet's plots from the last sign-off run and `make model-sweeps`.
 
 ## Layout of the project
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE |
-| benches/ | plain ngspice decks, and the fixture and operating-point paths that the first-integrator decks include |
-| measure/ | Python measurements of waveforms (settling, ones density, supply current), with tests in tests/ |
+| benches/ | plain ngspice decks, the fixture and operating-point paths that the first-integrator decks include, the whole-modulator command (`modulator_dc.py`), and the calibration logic's testbench and reset test |
+| model/ | the real-number SystemVerilog model and its testbench, the parameter script with its block decks, the model bench and the recorded sweeps |
+| rtl/ | the offset calibration logic |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
+| measure/ | Python measurements of waveforms and spectra (settling, drift, ones density, supply current, SNDR), with tests in tests/ |
 | layout/ | the klayout.db script that draws ota1 and switchcap1, the script that merges the fingers of their extracted netlists, and the picture script |
 | signoff/ | the sign-off configurations (seishuntmod.toml for the modulator, integrator1.toml for DRC, LVS and extraction of the drawn core), the copied specification limits, and the open items |
 | tests/faults/ | the planted faults, as patches |
-| tests/cases/ | small netlists that the tests read |
-| doc/ | design review, design notes and layout pictures |
+| tests/cases/ | small netlists and noise listings that the tests read, written for them |
+| doc/ | datasheet, design review, design notes, the plot script and its pictures |
