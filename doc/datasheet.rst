@@ -16,7 +16,7 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, from the schematic, or from the extracted layout of the
 first integrator (ota1 and switchcap1 extracted, every other block
 schematic). "Sign-off run" means ``signoff run signoff/seishuntmod.toml`` in
-the clean-clone CI run at commit 36c753d. Noise figures are estimates from
+the clean-clone CI run at commit 0f564c4. Noise figures are estimates from
 ``.noise`` at the corner, because ngspice has no periodic noise analysis.
 
 Block diagram
@@ -244,19 +244,19 @@ rows of the specification or of this project, checked in every sign-off run.
      - dB
      - model, sign-off run
    * - SNDR with the charge per bit transition and the INN term
-     - 75.3
-     - 75.3
-     - 76.4
+     - 75.1
+     - 75.4
+     - 76.3
      -
      - dB
-     - model, ``make model-sweeps`` at bd45430
+     - model, ``make model-sweeps`` at 0f564c4
    * - SNDR without chopping
      - 61.2
      - 65.4
      - 66.9
      -
      - dB
-     - model, ``make model-sweeps`` at bd45430
+     - model, ``make model-sweeps`` at 0f564c4
    * - Offset after calibration, 10 mismatch samples a corner (largest)
      - 5.52
      - 5.52
@@ -368,17 +368,17 @@ voltage plus the uncalibrated offset stays inside the DAC step. In the model
 DC sweep (``make model-sweeps``, 2^14-clock windows, parameters from the
 extracted first integrator) the reading follows the input to within the
 offset from −30 mV to +30 mV at every corner: the reading less the input stays
-between 114 µV and 122 µV at tt, 86 µV and 95 µV at ss_cold and 148 µV and
-159 µV at ff_hot from −29 mV to +29 mV, which is the uncalibrated offset. At
+between 114 µV and 121 µV at tt, 87 µV and 94 µV at ss_cold and 148 µV and
+158 µV at ff_hot from −29 mV to +29 mV, which is the uncalibrated offset. At
 ±31 mV and beyond, the bitstream is all ones or all zeros and the count pins
 at ±16384. After 4096 clocks at +35 mV, the model returns to a density
-within 0.02 of one half, over 256 clocks, 6 to 13 clocks after the input
+within 0.02 of one half, over 256 clocks, 5 to 13 clocks after the input
 steps to zero. The model clips each integrator at the OTA's output swing
 (2 × (VDD/2 − 0.32 V) differential), which is an estimate; the recovery was not
 run on transistors.
 
 SNDR against input level (``make model-sweeps``, tt) rises by about 10 dB for
-every 10 dB of input, from 9 dB at −70 dBFS to 75.3 dB at −3 dBFS and 77.1 dB at −1 dBFS.
+every 10 dB of input, from 9 dB at −70 dBFS to 75.4 dB at −3 dBFS and 77.2 dB at −1 dBFS.
 
 Layout
 ------
@@ -398,8 +398,8 @@ Plots
 
 ``doc/plots.py`` draws these (``make plots``): the spectrum, the offsets of
 the mismatch samples, the settling and the loop gain from the CI run at
-36c753d, and the SNDR against level and the DC sweep from
-``make model-sweeps`` at bd45430.
+0f564c4, and the SNDR against level and the DC sweep from
+``make model-sweeps`` at the same commit.
 
 .. image:: spectrum.png
 .. image:: sndr_level.png

@@ -473,33 +473,34 @@ State read past the end of the run
 
 Model and transistors at +15 mV
    The agreement is 0, 0 and 0.0039 (one bit in 256) at tt, ss_cold and
-   ff_hot in the CI run at 36c753d. Started from the transistor run's x1 = −22.76 mV, x2 = −3.31 mV, last bit
-   and chopper phase at clock 64 (tt, extracted), the model repeats the
+   ff_hot in the CI run at 0f564c4. Started from the transistor run's
+   x1 = −22.76 mV, x2 = −3.31 mV, last bit and chopper phase at clock 64
+   (tt, extracted), the model repeats the
    transistor bitstream exactly for 24 clocks, then differs at a marginal
    decision. Over clocks 64 to 319 both give 192 ones. The model runs
    without noise there, because the transistor transient is noiseless.
 
 Recorded runs of ``make model-sweeps``
-   These ran at commit bd45430, before the fixture's gmin change below. The
-   runs add the charge per bit transition and the integrator leak from
-   ``benches/integrator1_transition.sp`` and the change of the calibration
-   drift with INN from ``benches/integrator1_cal.sp`` to the model. At tt,
-   ss_cold and ff_hot (extracted first integrator, one seed):
+   These ran at commit 0f564c4. The runs add the charge per bit transition
+   and the integrator leak from ``benches/integrator1_transition.sp`` and the
+   change of the calibration drift with INN from ``benches/integrator1_cal.sp``
+   to the model. At tt, ss_cold and ff_hot (extracted first integrator, one
+   seed), beside the sign-off run at the same commit:
 
    ========================================  =======  =======  =======
    Figure                                    tt       ss_cold  ff_hot
    ========================================  =======  =======  =======
-   SNDR, sign-off parameters (dB)            75.6     76.6     75.4
-   SNDR with E and the INN term (dB)         75.3     76.4     75.3
+   SNDR, sign-off parameters (dB)            75.8     76.6     75.4
+   SNDR with E and the INN term (dB)         75.4     76.3     75.1
    SNDR without chopping (dB)                65.4     66.9     61.2
-   E, charge per transition (µV)             3.73     2.81     3.76
-   Integrator leak (ppm a clock)             266      155      496
-   DC sweep, reading less input, ±29 mV (µV) 114-122  86-95    148-159
-   Overload recovery from +35 mV (clocks)    9        6        13
+   E, charge per transition (µV)             3.38     2.72     3.76
+   Integrator leak (ppm a clock)             254      157      496
+   DC sweep, reading less input, ±29 mV (µV) 114-121  87-94    148-158
+   Overload recovery from +35 mV (clocks)    9        5        13
    ========================================  =======  =======  =======
 
    The charge per transition costs about 0.3 dB. Without chopping, the input
-   pair's flicker noise takes the SNDR 10 dB to 14 dB below the limit, as
+   pair's flicker noise takes the SNDR 7 dB to 13 dB below the limit, as
    the design review's first finding expected. The DC sweep is linear from
    −30 mV to +30 mV, and pins beyond ±31 mV.
 
@@ -516,7 +517,7 @@ Offset run stopped in the planted fault
    error would stand. The first-integrator fixture now sets gmin to 1e-14 S,
    with which the fault's run finished in 107.5 s of analysis against 111.8 s
    for the design's own run. The change moved the first-integrator figures
-   by up to 0.35 µV (CI at 36c753d against bd45430): calibration error 3.72,
+   by up to 0.35 µV (sign-off runs before and after the change): calibration error 3.72,
    3.34, 4.44 µV to 3.65, 3.84, 4.46 µV, charge per transition 3.73, 2.81,
    3.76 µV to 3.38, 2.72, 3.76 µV, at tt, ss_cold and ff_hot.
 
@@ -620,12 +621,14 @@ Step limit of the offset run
    the calibration error by half a microvolt.
 
 CPU time of the CI run
-   The CI run at 36c753d took 239 CPU minutes against the 200 allowed. The
-   whole modulator takes 112 of them and the model's 33 runs 67, of which 55
-   go to the first-integrator offset run that each model run must make with
-   its own mismatch sample. Three attempts were recorded: merged parallel
-   fingers in the extracted netlists (whole modulator at tt from 4,653 s to
-   1,940 s alone), a 13-clock offset run and a larger step limit (both
-   above, rejected for the error they added). Moving the 10 sampled offset
-   runs into the model bench saved the 19 CPU minutes that they took as a
-   bench of their own.
+   The clean-clone CI run at 0f564c4 took 325 CPU minutes against the 200
+   allowed. The whole modulator takes 154 of them and the model's 33 runs
+   90, of which 82 go to the first-integrator offset run that each model run
+   must make with its own mismatch sample. An earlier run of the same benches
+   on another machine gave the same figures in 239 CPU minutes, with the
+   whole modulator at 112 and the model at 67. Three attempts were recorded:
+   merged parallel fingers in the extracted netlists (whole modulator at tt
+   from 4,653 s to 1,940 s alone), a 13-clock offset run and a larger step
+   limit (both above, rejected for the error they added). Moving the 10
+   sampled offset runs into the model bench saved the 19 CPU minutes that
+   they took as a bench of their own.

@@ -18,7 +18,7 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 36c753d (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`.
+The figures below come from the clean-clone run of `.ci/run` at commit 0f564c4 (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -72,20 +72,20 @@ The supply current split below comes from each block's own testbench at tt on th
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-The clean-clone run of `.ci/run` at commit 36c753d (empty HOME, 8 cores) took 44 minutes of wall time (2,639 s) and 239 CPU minutes (user and system time of the whole run, from `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. A 2-core machine would need about two hours, at the limit where CI is stopped. It ended SIGNOFF PASS for integrator1 and for seishuntmod. ngspice's analysis time per bench in that run, in CPU seconds (with 8 benches sharing 8 cores, a bench takes up to 1.7 times its time alone; the whole modulator at tt took 1,958 s alone):
+The clean-clone run of `.ci/run` at commit 0f564c4 (empty HOME, 8 cores) took 60 minutes of wall time (3,621 s) and 325 CPU minutes (user and system time of the whole run, from `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. A 2-core machine would need about 160 minutes, beyond the 120 minutes at which CI is stopped. It ended SIGNOFF PASS for integrator1 and for seishuntmod. An earlier run of the same benches on another machine of this kind gave the same figures in 239 CPU minutes and 44 minutes of wall time, so the CPU time varies by about a third from machine to machine. ngspice's analysis time per bench in the run at 0f564c4, in CPU seconds (8 benches shared the 8 cores for most of the run):
 
 | Bench | tt | ss_cold | ff_hot | 30 mismatch samples (10 a corner) | CPU minutes |
 |---|---|---|---|---|---|
-| modulator_dc (whole modulator, block runs, model) | 2,218 | 2,226 | 2,284 | | 112.1 |
-| model (block runs and model) | 122 | 122 | 130 | 3,642 | 67.0 |
-| integrator1_transition | 252 | 260 | 258 | | 12.8 |
-| ota1_loop (seishuntmod, 10 samples at tt) | 16 | 21 | 3 | 519 | 9.3 |
-| integrator1_cal | 152 | 158 | 167 | | 7.9 |
-| integrator1_step | 126 | 125 | 129 | | 6.3 |
-| planted faults (three in seishuntmod) | | | | | 5.7 |
-| ota1_loop (integrator1), ota2_loop, bias_startup | 23 | 33 | 15 | | 1.2 |
+| modulator_dc (whole modulator, block runs, model) | 3,034 | 3,044 | 3,136 | | 153.6 |
+| model (block runs and model) | 163 | 169 | 163 | 4,917 | 90.2 |
+| integrator1_transition | 369 | 349 | 336 | | 17.6 |
+| ota1_loop (seishuntmod, 10 samples at tt) | 23 | 28 | 3 | 721 | 12.9 |
+| integrator1_cal | 204 | 213 | 216 | | 10.6 |
+| integrator1_step | 178 | 170 | 169 | | 8.6 |
+| planted faults (three in seishuntmod) | | | | | 8.0 |
+| ota1_loop (integrator1), ota2_loop, bias_startup | 26 | 36 | 16 | | 1.3 |
 
-Of a model run's 122 s, 100 s go to the first integrator's offset run (`benches/integrator1_offset.sp`), about 10 s to the comparator's ramp and 1 s to the OTA decks; the Verilator model takes under a second. The flow takes about 90 s of wall time and about 100 CPU s, the logic testbench and reset test a few seconds.
+Of a model run's 164 s, 148 s on average go to the first integrator's offset run (`benches/integrator1_offset.sp`), 14 s to the comparator's ramp and 2 s to the OTA decks; the Verilator model takes under a second. Of modulator_dc's 3,034 s at tt, the whole-modulator transient takes 2,864 s. The flow takes about 90 s of wall time and about 100 CPU s, the logic testbench and reset test a few seconds.
 
 ## Blocks
 
@@ -121,7 +121,7 @@ Run the tests, which are what CI runs (pytest, the layout of the first integrato
 
     make test
 
-Run the whole modulator on transistors at the typical corner, then the model from the transistors' state at clock 64, which prints the ones density at +15 mV, the supply current and the model's density error (320 clocks of transient, about 35 minutes on one core):
+Run the whole modulator on transistors at the typical corner, then the model from the transistors' state at clock 64, which prints the ones density at +15 mV, the supply current and the model's density error (320 clocks of transient, 35 to 50 minutes on one core, depending on the machine):
 
     make modulator
 
