@@ -125,7 +125,7 @@ def write_startup(folder):
 
 
 def simulate(deck, run, name, timeout):
-    """Run ngspice on one thread in the run folder; any error or a missing end fails."""
+    """Run ngspice on one thread in the run folder; an error line or a non-zero exit status fails."""
     folder = Path(run["SIGNOFF_DIR"])
     write_startup(folder)
     path = assemble(deck, run, name)
