@@ -62,6 +62,7 @@ layout: layout-gds
 	for cell in ota1 switchcap1; do \
 		$(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) layout/coupling.py build/extracted/ota1.spice --pair CH CHB --victims cmfb vcn1 vcn2 vcp
 
 # Pictures of the first-integrator layout for the documents
 layout-plot: layout

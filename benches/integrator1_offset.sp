@@ -21,9 +21,9 @@ vcal cals 0 pwl(0 0 910n 0 911n {vdd} 2910n {vdd} 2911n 0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(p1d) v(ch) v(y) v(x1p) v(x1n)
+save v(clk) v(p1d) v(ch) v(y) v(x1p) v(x1n) v(vcmo)
 run
 rusage time
-wrdata integrator1_offset.txt v(clk) v(p1d) v(ch) v(y) v(x1p) v(x1n)
+wrdata integrator1_offset.txt v(clk) v(p1d) v(ch) v(y) v(x1p) v(x1n) v(vcmo)
 .endc
 .end

@@ -461,6 +461,7 @@ class Block:
             if high - low < 0.6:
                 low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
             self.sheet.box("Metal2", low, y - WIRE / 2, high, y + WIRE / 2)
+        self.spans = spans
         for net, x in self.trunk_x.items():
             ys = [self.tracks[key] for key in trunk_nets.get(net, [])]
             ys += [point[1] for point in self.points.get(net, [])]
@@ -544,6 +545,18 @@ def check_counts(block, devices):
         assert block.placed.get(name) == fingers, (name, block.placed.get(name), fingers)
 
 
+def balance(block, clocks, nets):
+    """Extend each track of a quiet net in a channel of both clocks to span the cell symmetrically."""
+    # A clock track runs out to its own trunk, so a quiet track that runs out to one side lies beside
+    # one clock for its whole length and beside the other for a few um only.
+    for (channel, net, group), xs in block.spans.items():
+        if net not in nets or not all(any(key[:2] == (channel, clock) for key in block.spans) for clock in clocks):
+            continue
+        y = block.tracks[(channel, net, group)]
+        reach = max(abs(x) for x in xs + [block.trunk_x.get(net, 0.0)]) + 0.145
+        block.sheet.box("Metal2", -reach, y - WIRE / 2, reach, y + WIRE / 2)
+
+
 def ota1(layout, kit):
     devices = OTA1_MOS
     block = Block(layout, kit, "ota1", devices, OTA1_RES, OTA1_PORTS, OTA1_CAP)
@@ -574,7 +587,8 @@ def ota1(layout, kit):
     caps = [("xcdb", 3, 0), ("xcdn1", 6, 0), ("xcdn2", 8, 0), ("xcdp", 10, 0),
             ("xcsp", 12, -9), ("xcsn", 12, 9), ("xcrp", 14, -9), ("xcrn", 14, 9)]
     block.build(caps=caps, pairs=[("fa", "fb"), ("ga", "gb"), ("sa", "sb"), ("ma", "mb"), ("da", "db"),
-                                  ("qa", "qb"), ("OUTN", "OUTP"), ("INP", "INN"), ("CH", "CHB")])
+                                  ("qa", "qb"), ("OUTN", "OUTP"), ("INP", "INN"), ("CH", "CHB"), ("VSS", "VDD")])
+    balance(block, ("CH", "CHB"), ("vcn1", "vcn2", "vcp"))
     check_counts(block, devices)
     check_counts(block, OTA1_RES)
     check_counts(block, OTA1_CAP)

@@ -59,6 +59,33 @@ def read_clocks(path, vdd):
     return holds, bits, chopper
 
 
+def common_mode(path, vdd):
+    """Output common mode of x1 less VCMO at every hold, split by the chopper phase of its clock:
+    {"low": errors, "high": errors} in volts. A run that never holds in one of the phases fails."""
+    wave = read(path, ["time", "v(clk)", "v(p1d)", "v(ch)", "v(x1p)", "v(x1n)", "v(vcmo)"])
+    time = wave["time"]
+    instants = clocks(time, wave["v(clk)"], wave["v(p1d)"], vdd)
+    error = 0.5 * (wave["v(x1p)"] + wave["v(x1n)"]) - wave["v(vcmo)"]
+    held = np.array([value_at(time, error, when) for when in instants[:, 0]])
+    chopper = logic(time, wave["v(ch)"], instants[:, 1], vdd, "CH")
+    states = {"low": held[chopper < 0], "high": held[chopper > 0]}
+    for state, values in states.items():
+        if not len(values):
+            raise WaveformError(f"no hold with CH {state}, so the common mode of that chopper phase is unknown")
+    return states
+
+
+def common_mode_figures(states):
+    """(name, millivolts) of each chopper phase's extremes and the error of largest magnitude of both."""
+    printed = []
+    for state, values in states.items():
+        printed.append((f"out_cm_{state}_min_mv", float(np.min(values)) * 1e3))
+        printed.append((f"out_cm_{state}_max_mv", float(np.max(values)) * 1e3))
+    every = np.concatenate(list(states.values()))
+    printed.append(("out_cm_error_mv", float(every[np.argmax(np.abs(every))]) * 1e3))
+    return printed
+
+
 def segment(holds, bits, chopper, first, last, name):
     """Drift per clock over clocks first to last - 1, with the pattern's transition rate, mean bit and
     correlation with the chopper phase. The segment is one or more whole periods of its pattern, so the
@@ -129,6 +156,7 @@ def main(arguments=None):
     parser.add_argument("--trend", action="store_true", help="fit a drift that changes linearly with the clock")
     parser.add_argument("--level", action="store_true", help="fit a leak in proportion to the mean x1 of each segment")
     parser.add_argument("--difference", action="append", default=[], help="NAME=A-B[,C-D ...][/DIVISOR], the offset of group A less that of group B, the worst of several")
+    parser.add_argument("--common-mode", action="store_true", help="also print the output common mode against VCMO in each chopper phase")
     options = parser.parse_args(arguments)
     print(f"offset: reading {options.waveform}", file=sys.stderr)
     printed = []
@@ -165,6 +193,8 @@ def main(arguments=None):
             printed.append(("transition_error_uv", max(transitions) * 1e6))
         for text in options.difference:
             printed.extend(difference(text, offsets))
+        if options.common_mode:
+            printed.extend(common_mode_figures(common_mode(options.waveform, options.vdd)))
     except WaveformError as error:
         print(f"offset: error: {error}", file=sys.stderr)
         return 1

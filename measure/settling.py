@@ -51,8 +51,8 @@ def phases(time, p1d, p2d, p2, vdd, start, stop):
     return found
 
 
-def settle_time(time, signal, before, begin, end, after, tolerance, ripple=0.0):
-    """Time from begin to the last exit from the band of +-tolerance times the step around the held value after.
+def settle_time(time, signal, before, begin, end, after, band, ripple=0.0):
+    """Time from begin to the last exit from the band of +-band volts around the held value after.
 
     The step runs from the value held before the phase to the value held in the next P1, because the DAC
     edge at begin also kicks the output through C_I1, and because an error still present when P2 ends is
@@ -62,7 +62,6 @@ def settle_time(time, signal, before, begin, end, after, tolerance, ripple=0.0):
     initial = value_at(time, signal, before)
     final = value_at(time, signal, after) - ripple
     step = final - initial
-    band = tolerance * abs(step)
     stop = end - GUARD
     inside = (time > begin) & (time < stop)
     points = np.concatenate(([begin], time[inside], [stop]))
@@ -99,12 +98,28 @@ def chopper_ripple(time, signal, chopper, vdd, found):
     return [ripple * phase for phase in phases_of_chopper]
 
 
-def worst_case(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, tolerance, least_step):
+def held_steps(time, signal, found, ripples):
+    """Step of each phase from hold to hold, less the chopper's jump."""
+    return [value_at(time, signal, after) - ripple - value_at(time, signal, before)
+            for (before, _, _, after), ripple in zip(found, ripples)]
+
+
+def dac_step(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, least_step):
+    """Mean size of the steps inside [start, stop], which at zero input is the full-scale DAC step."""
+    found = phases(time, p1d, p2d, p2, vdd, start, stop)
+    ripples = chopper_ripple(time, signal, chopper, vdd, found)
+    size = float(np.mean(np.abs(held_steps(time, signal, found, ripples))))
+    if size < least_step:
+        raise WaveformError(f"the mean step between {start * 1e9:.0f} ns and {stop * 1e9:.0f} ns is {size * 1e3:.3f} mV, below {least_step * 1e3:.1f} mV: the integrator did not integrate")
+    return size
+
+
+def worst_case(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, band, least_step):
     found = phases(time, p1d, p2d, p2, vdd, start, stop)
     ripples = chopper_ripple(time, signal, chopper, vdd, found)
     worst = None
     for (before, begin, end, after), ripple in zip(found, ripples):
-        settle, step = settle_time(time, signal, before, begin, end, after, tolerance, ripple)
+        settle, step = settle_time(time, signal, before, begin, end, after, band, ripple)
         if abs(step) < least_step:
             raise WaveformError(f"the step at {begin * 1e9:.1f} ns is {step * 1e3:.3f} mV, below {least_step * 1e3:.1f} mV: the integrator did not integrate")
         if worst is None or settle > worst[0]:
@@ -112,29 +127,47 @@ def worst_case(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, tolerance,
     return worst
 
 
+def window(case):
+    parts = case.split(":")
+    if len(parts) != 3:
+        raise WaveformError(f"case '{case}' is not NAME:START:STOP")
+    return parts[0], seconds(parts[1]), seconds(parts[2])
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--case", action="append", required=True, help="NAME:START:STOP, for example alternating:10u:12u")
-    parser.add_argument("--tolerance", type=float, default=0.005)
+    parser.add_argument("--reference", required=True, help="case at zero input, whose mean step is the full-scale DAC step")
+    parser.add_argument("--tolerance", type=float, default=0.005, help="band as a share of the full-scale DAC step")
     parser.add_argument("--least-step", type=float, default=5e-3, help="smallest differential step, V")
     options = parser.parse_args(arguments)
     print(f"settling: reading {options.waveform}", file=sys.stderr)
     try:
+        cases = [window(case) for case in options.case]
+        references = [case for case in cases if case[0] == options.reference]
+        if not references:
+            raise WaveformError(f"no case is named '{options.reference}', the reference for the DAC step")
         wave = read(options.waveform, ["time", "v(ch)", "v(p1d)", "v(p2d)", "v(p2)", "v(x1p)", "v(x1n)"])
         signal = wave["v(x1p)"] - wave["v(x1n)"]
+        clocks = (wave["v(ch)"], wave["v(p1d)"], wave["v(p2d)"], wave["v(p2)"], options.vdd)
+
+        # Set one absolute band for every case from the DAC step at zero input
+        _, start, stop = references[0]
+        full_scale = dac_step(wave["time"], signal, *clocks, start, stop, options.least_step)
+        band = options.tolerance * full_scale
+        print(f"settling: band {band * 1e3:.4f} mV, {options.tolerance * 100:g} % of the {full_scale * 1e3:.3f} mV DAC step", file=sys.stderr)
+
         results = []
-        for case in options.case:
-            parts = case.split(":")
-            if len(parts) != 3:
-                raise WaveformError(f"case '{case}' is not NAME:START:STOP")
-            settle, step, begin, ripple = worst_case(wave["time"], signal, wave["v(ch)"], wave["v(p1d)"], wave["v(p2d)"], wave["v(p2)"],
-                                                     options.vdd, seconds(parts[1]), seconds(parts[2]), options.tolerance, options.least_step)
-            results.append((parts[0], settle, step, begin, ripple))
+        for name, start, stop in cases:
+            settle, step, begin, ripple = worst_case(wave["time"], signal, *clocks, start, stop, band, options.least_step)
+            results.append((name, settle, step, begin, ripple))
     except WaveformError as error:
         print(f"settling: error: {error}", file=sys.stderr)
         return 1
+    print(f"dac_step_mv = {full_scale * 1e3:.3f}")
+    print(f"band_mv = {band * 1e3:.4f}")
     for name, settle, step, begin, ripple in results:
         print(f"settle_{name}_ns = {settle * 1e9:.3f}")
         print(f"step_{name}_mv = {step * 1e3:.3f}")

@@ -163,6 +163,7 @@ def main(arguments=None):
     print(f"offset_after_signed_uv = {offsets['offset_after'] * 1e6:.3f}")
     print(f"offset_after_uv = {abs(offsets['offset_after']) * 1e6:.3f}")
     print(f"cal_error_uv = {abs(measured['integrator1']['cal_error']) * 1e6:.4f}")
+    print(f"out_cm_error_mv = {measured['integrator1']['out_cm_error_mv']:.3f}")
     return 0
 
 

@@ -282,7 +282,8 @@ def comparator_parameters(run):
 
 
 def integrator1_parameters(run):
-    """Offsets in both modes from benches/integrator1_offset.sp, with the run's mismatch sample, and the DAC step."""
+    """Offsets in both modes from benches/integrator1_offset.sp, with the run's mismatch sample, the DAC step,
+    and ota1's output common mode against VCMO at the holds in each chopper phase (mV)."""
     text, seconds = simulate("benches/integrator1_offset.sp", run, "integrator1_offset", 1800)
     folder = Path(run["SIGNOFF_DIR"])
     vdd = float(run["SIGNOFF_VDD"])
@@ -298,6 +299,8 @@ def integrator1_parameters(run):
             result[f"chopper_{group}"] = solution.get("chopper", 0.0)
             for first, last in spans:
                 steps.extend((holds[first + 1:last + 1] - holds[first:last]) * bits[first:last])
+        states = offset_measure.common_mode(folder / "integrator1_offset.txt", vdd)
+        result.update(dict(offset_measure.common_mode_figures(states)))
     except WaveformError as error:
         raise ParameterError(f"integrator1_offset: {error}") from None
     steps = np.array(steps)

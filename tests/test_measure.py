@@ -181,18 +181,21 @@ def first_phase(time, p1d, p2d, p2):
 # Steps whose signs run against the chopper phase, as the bit pattern 1001 gives
 UNTIED = [30e-3, -30e-3, -30e-3, 30e-3]
 
+# 0.5 % of a 30 mV full-scale DAC step
+BAND = 0.005 * 30e-3
+
 
 def test_single_pole_settling_time():
     tau = 10e-9
     time, p1d, p2d, p2, x1 = integrating_phases([tau], [30e-3])
-    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), BAND)
     assert step == pytest.approx(30e-3, rel=1e-3)
     assert settle == pytest.approx(tau * np.log(200), rel=0.02)
 
 
 def test_negative_step_settles_alike():
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [-30e-3])
-    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), BAND)
     assert step < 0
     assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
 
@@ -200,8 +203,34 @@ def test_negative_step_settles_alike():
 def test_worst_phase_in_either_order():
     for taus in ([5e-9, 15e-9, 5e-9, 5e-9], [5e-9, 5e-9, 15e-9, 5e-9]):
         time, p1d, p2d, p2, x1 = integrating_phases(taus, UNTIED)
-        settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+        settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
         assert settle == pytest.approx(15e-9 * np.log(200), rel=0.02)
+
+
+def test_band_is_a_share_of_the_dac_step_not_of_the_case_step():
+    """A 60 mV full-scale step with tau = 17 ns is inside 0.5 % of itself by 90 ns but inside 0.5 % of the
+    30 mV DAC step only by 102 ns, so a relative band passes the 100 ns row and the absolute one fails."""
+    tau = 17e-9
+    time, p1d, p2d, p2, x1 = integrating_phases([tau], [60e-3])
+    held = first_phase(time, p1d, p2d, p2)
+    relative, step = settling.settle_time(time, x1, *held, 0.005 * 60e-3)
+    absolute, _ = settling.settle_time(time, x1, *held, BAND)
+    assert step == pytest.approx(60e-3, rel=1e-3)
+    assert relative == pytest.approx(tau * np.log(200), rel=0.02)
+    assert absolute == pytest.approx(tau * np.log(400), rel=0.02)
+    assert relative < 100e-9 < absolute
+
+
+def test_dac_step_is_the_mean_step_at_zero_input():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, [30.4e-3, -30.0e-3, -29.8e-3, 30.2e-3])
+    size = settling.dac_step(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 5e-3)
+    assert size == pytest.approx(30.1e-3, rel=1e-3)
+
+
+def test_dac_step_without_steps_fails():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, [step / 300 for step in UNTIED])
+    with pytest.raises(WaveformError, match="did not integrate"):
+        settling.dac_step(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 5e-3)
 
 
 def test_timing_from_the_right_edges():
@@ -219,7 +248,7 @@ def test_kick_through_the_integrating_capacitor_leaves_the_step_alone():
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
     kick = (time >= 130e-9) & (time < 250e-9)
     x1 = x1 + kick * 26e-3 * np.exp(-(time - 130e-9) / 10e-9)
-    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), BAND)
     assert step == pytest.approx(30e-3, rel=1e-3)
     assert settle == pytest.approx(10e-9 * np.log(4e-3 / 150e-6), rel=0.02)
 
@@ -228,7 +257,7 @@ def test_kick_at_the_bottom_plate_edge_leaves_the_step_alone():
     """A 5 mV kick from P1D falling until P2D rises lies after the held value, so the step stays 30 mV."""
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
     x1 = x1 + ((time >= 124e-9) & (time < 130e-9)) * 5e-3
-    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    settle, step = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), BAND)
     assert step == pytest.approx(30e-3, rel=1e-3)
     assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
 
@@ -237,7 +266,7 @@ def test_step_short_of_its_hold_value_reads_the_whole_phase():
     """A step that is 1 % short when P2 ends, and completed only in the next P1, has not settled to 0.5 %."""
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3], reach=0.99)
     before, begin, end, after = first_phase(time, p1d, p2d, p2)
-    settle, step = settling.settle_time(time, x1, before, begin, end, after, 0.005)
+    settle, step = settling.settle_time(time, x1, before, begin, end, after, BAND)
     assert step == pytest.approx(30e-3, rel=1e-3)
     assert settle == pytest.approx(end - settling.GUARD - begin, rel=1e-3)
 
@@ -246,40 +275,40 @@ def test_injection_as_p2_falls_is_not_settling():
     """The top-plate switch kicks x1 by 0.3 mV as P2 falls; the search ends 1 ns before that edge."""
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3])
     x1 = x1 + ((time >= 249.5e-9) & (time < 260e-9)) * 0.3e-3
-    settle, _ = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    settle, _ = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), BAND)
     assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
 
 
 def test_step_short_by_less_than_the_band_still_settles():
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9], [30e-3], reach=0.998)
-    settle, _ = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), 0.005)
+    settle, _ = settling.settle_time(time, x1, *first_phase(time, p1d, p2d, p2), BAND)
     assert 10e-9 * np.log(200) < settle < 70e-9
 
 
 def test_chopper_jump_is_not_settling():
     """An OTA offset of 0.2 mV flips with the chopper at each P1 and moves the held x1 by 0.4 mV."""
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, ripple=0.2e-3)
-    settle, _, _, jump = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+    settle, _, _, jump = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
     assert jump == pytest.approx(0.4e-3, rel=0.01)
     assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
 
 
 def test_chopper_jump_does_not_hide_a_short_step():
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, reach=0.99, ripple=0.2e-3)
-    settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+    settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
     assert settle > 110e-9
 
 
 def test_steps_tied_to_the_chopper_fail():
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, [30e-3, -30e-3] * 2, ripple=0.2e-3)
     with pytest.raises(WaveformError, match="ties the sign"):
-        settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+        settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
 
 
 def test_no_step_fails():
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, [step / 300 for step in UNTIED])
     with pytest.raises(WaveformError, match="did not integrate"):
-        settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, 0.005, 5e-3)
+        settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
 
 
 def test_phase_without_next_hold_is_not_measured():
@@ -298,19 +327,27 @@ def test_settling_command(tmp_path, capsys):
     steps = UNTIED + [2 * step for step in UNTIED]
     time, p1d, p2d, p2, x1 = integrating_phases(taus, steps)
     path = write(tmp_path / "wave.txt", settling_columns(time, p1d, p2d, p2, x1))
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n", "--case", "two:1000n:2130n"]) == 0
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n", "--case", "two:1000n:2130n", "--reference", "one"]) == 0
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["dac_step_mv"]) == pytest.approx(30, rel=1e-3)
+    assert float(figures["band_mv"]) == pytest.approx(0.15, rel=1e-3)
     assert float(figures["settle_one_ns"]) == pytest.approx(10 * np.log(200), rel=0.02)
     assert abs(float(figures["step_two_mv"])) == pytest.approx(60, rel=1e-3)
-    assert float(figures["settle_two_ns"]) == pytest.approx(12 * np.log(200), rel=0.02)
+    assert float(figures["settle_two_ns"]) == pytest.approx(12 * np.log(400), rel=0.02)
     assert printed.count("settle_ns = ") == 2
+
+
+def test_settling_command_fails_without_its_reference_case(tmp_path):
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED)
+    path = write(tmp_path / "wave.txt", settling_columns(time, p1d, p2d, p2, x1))
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n", "--reference", "zero"]) == 1
 
 
 def test_settling_command_fails_without_phases(tmp_path):
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED)
     path = write(tmp_path / "wave.txt", settling_columns(time, p1d, 0 * p2d, p2, x1))
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n"]) == 1
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n", "--reference", "one"]) == 1
 
 
 def test_settling_command_fails_without_the_chopper_phase(tmp_path):
@@ -318,7 +355,7 @@ def test_settling_command_fails_without_the_chopper_phase(tmp_path):
     columns = settling_columns(time, p1d, p2d, p2, x1)
     del columns["v(ch)"]
     path = write(tmp_path / "wave.txt", columns)
-    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n"]) == 1
+    assert settling.main([str(path), "--vdd", str(VDD), "--case", "one:0:1130n", "--reference", "one"]) == 1
 
 
 # Drift per clock under a forced bit pattern
@@ -546,3 +583,49 @@ def test_leak_of_a_finite_gain_does_not_read_as_transition_error(tmp_path, capsy
     assert status == 0
     assert figures["leak_pattern_ppm"] == pytest.approx(-200, rel=0.05)
     assert figures["transition_error_uv"] == pytest.approx(3.0, abs=0.2)
+
+
+# Output common mode in each chopper phase
+
+def common_mode_columns(low, high, vcmo=0.59):
+    """The forced pattern with VCMO at vcmo and the output common mode off it by low or high volts in each
+    chopper phase, as a CMFB node coupled to one chopper line gives."""
+    columns = forced_pattern(ALTERNATING, loop_step())
+    shift = np.where(columns["v(ch)"] > VDD / 2, high, low) + vcmo - 0.6
+    columns["v(x1p)"] = columns["v(x1p)"] + shift
+    columns["v(x1n)"] = columns["v(x1n)"] + shift
+    columns["v(vcmo)"] = np.full_like(columns["time"], vcmo)
+    return columns
+
+
+def test_common_mode_of_each_chopper_phase(tmp_path, capsys):
+    columns = common_mode_columns(-3e-3, 8e-3)
+    status, figures = run_offset(tmp_path, capsys, columns, ["--segment", "normal:a:2:6", "--common-mode"])
+    assert status == 0
+    assert figures["out_cm_low_min_mv"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["out_cm_low_max_mv"] == pytest.approx(-3.0, abs=1e-3)
+    assert figures["out_cm_high_max_mv"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["out_cm_error_mv"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_common_mode_worst_phase_in_either_order(tmp_path, capsys):
+    for low, high, worst in ((-12e-3, 5e-3, -12.0), (5e-3, -12e-3, -12.0), (2e-3, 11e-3, 11.0)):
+        status, figures = run_offset(tmp_path, capsys, common_mode_columns(low, high), ["--segment", "normal:a:2:6", "--common-mode"])
+        assert status == 0
+        assert figures["out_cm_error_mv"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_common_mode_without_vcmo_fails(tmp_path, capsys):
+    columns = common_mode_columns(0.0, 0.0)
+    del columns["v(vcmo)"]
+    status, _ = run_offset(tmp_path, capsys, columns, ["--segment", "normal:a:2:6", "--common-mode"])
+    assert status == 1
+
+
+def test_common_mode_needs_both_chopper_phases(tmp_path):
+    from measure import offset
+    columns = common_mode_columns(0.0, 0.0)
+    columns["v(ch)"] = np.zeros_like(columns["time"])
+    path = write(tmp_path / "wave.txt", columns)
+    with pytest.raises(WaveformError, match="CH high"):
+        offset.common_mode(path, VDD)
