@@ -37,7 +37,7 @@ switch-ron:
 	$(SIGNOFF) sim signoff/seishuntmod.toml switch_ron --corner ss_cold --out build/switch_ron
 
 # Shortest bench of each block at the crossings of the specification's ranges
-CROSSING_BENCHES := bias_startup ota1_loop ota2_loop comparator_decision clockgen_phases integrator1_step integrator2_step summer_weights
+CROSSING_BENCHES := bias_startup ota1_loop ota2_loop ota_swing comparator_decision clockgen_phases integrator1_step integrator2_step summer_weights
 crossings: setup
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold,ss_cold_bcs,ff_hot_lowv,ff_hot_wcs --samples 0 --out build/crossings -j $(JOBS)
 

@@ -174,6 +174,10 @@ lsrvhr srvhr xotahr.cmfb 1G
 * fails every stepping method. It is over 1e5 times the output resistance of ota1.
 .options rshunt=1e12
 
+* Lower gmin and take larger pivots, because with the 768 um input pair the operating point at ss_cold
+* failed every stepping method in one chopper state or the other (seen on the drawn ota1).
+.options gmin=1e-15 pivrel=0.1
+
 * starting point for the operating point at every copy
 .nodeset v(xotaiv.cmfb)={0.34+0.3*(1.2-vdd)} v(xotaiv.fa)={0.17*vdd} v(xotaiv.fb)={0.17*vdd} v(xotaiv.ma)={0.3*vdd} v(xotaiv.mb)={0.3*vdd}
 .nodeset v(xotaiv.ps)={0.22*vdd+0.4} v(xotaiv.da)={vdd-0.25} v(xotaiv.db)={vdd-0.25} v(xotaiv.qa)={vdd-0.26} v(xotaiv.qb)={vdd-0.26}

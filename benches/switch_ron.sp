@@ -31,10 +31,10 @@ xn_ota1_fold_chopper d_ota1_fold_chopper vdd level 0 sg13_lv_nmos w=5u l=0.13u n
 * ota1 source chopper, VDD less the range
 vt_ota1_source_chopper d_ota1_source_chopper levelp -1m
 xp_ota1_source_chopper d_ota1_source_chopper 0 levelp vdd sg13_lv_pmos w=10u l=0.13u ng=2
-* ota1 CMFB gate, PMOS twice the NMOS width
+* ota1 CMFB gate, both halves 1 um
 vt_cmfb_gate d_cmfb_gate level 1m
 xn_cmfb_gate d_cmfb_gate vdd level 0 sg13_lv_nmos w=1u l=1u ng=1
-xp_cmfb_gate d_cmfb_gate 0 level vdd sg13_lv_pmos w=2u l=1u ng=1
+xp_cmfb_gate d_cmfb_gate 0 level vdd sg13_lv_pmos w=1u l=1u ng=1
 * switchcap2 sampling gate, PMOS as wide
 vt_sc2_sample_gate d_sc2_sample_gate level 1m
 xn_sc2_sample_gate d_sc2_sample_gate vdd level 0 sg13_lv_nmos w=5u l=1u ng=1

@@ -4,8 +4,8 @@
 * Local bias from IB1
 * 7u/1u diode at 5 uA: the unit of every PMOS mirror below
 xmb0 IB1 IB1 VDD VDD sg13_lv_pmos w=7u l=1u ng=1
-* 2.66 uA, one sink finger's share of 85 uA; 0.93 of the unit ratio because its VSD is 0.4 V above the diode's
-xmp1 vbn IB1 VDD VDD sg13_lv_pmos w=3.46u l=1u ng=1
+* 2.81 uA, one sink finger's share of 90 uA; 0.93 of the unit ratio because its VSD is 0.4 V above the diode's
+xmp1 vbn IB1 VDD VDD sg13_lv_pmos w=3.66u l=1u ng=1
 * one 2.5 um finger of the 32-finger sink: CMFB reference at the sink's current density
 xmnr xr vbn VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1
 * 6u/0.5u: first cascode at the same density, so xr sits at the folding-node voltage
@@ -45,14 +45,15 @@ xmi3 INP CHB gb VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xmi4 INN CHB ga VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * Input pair and tail
-* 28 units, 140 uA: settles the first integrator by 81 ns at ss_cold on the schematic, margin for extraction
-xmt ps IB1 VDD VDD sg13_lv_pmos w=196u l=1u ng=28
-* 384u/0.35u at 70 uA: gm/ID near 25 in weak inversion, Cgg 0.44 pF; bulk on source for headroom
-xma fa ga ps ps sg13_lv_pmos w=384u l=0.35u ng=48
-xmb fb gb ps ps sg13_lv_pmos w=384u l=0.35u ng=48
+* 30 units, 150 uA: settles the drawn first integrator to the absolute band by 92 ns at ss_cold
+xmt ps IB1 VDD VDD sg13_lv_pmos w=210u l=1u ng=30
+* 768u/0.3u at 75 uA: deep weak inversion, where gm/ID still pays for the gate and drain load at ss_cold
+* (with 28 tail units 384u/0.25u settled 4.7 ns later and 960u/0.25u 0.7 ns later); bulk on source for headroom
+xma fa ga ps ps sg13_lv_pmos w=768u l=0.3u ng=48
+xmb fb gb ps ps sg13_lv_pmos w=768u l=0.3u ng=48
 
 * NMOS sinks, gates on the CMFB node
-* 80u/2u at 85 uA: VDSAT near 0.15 V against 0.2 V at the folding node; L 2 um keeps gds low,
+* 80u/2u at 90 uA: VDSAT near 0.15 V against 0.2 V at the folding node; L 2 um keeps gds low,
 * so 88% of the pair's signal current reaches the cascode
 xmna fa cmfb VSS VSS sg13_lv_nmos w=80u l=2u ng=32
 xmnb fb cmfb VSS VSS sg13_lv_nmos w=80u l=2u ng=32
@@ -90,21 +91,24 @@ xmcpa OUTN vcp qa VDD sg13_lv_pmos w=20u l=1u ng=4
 xmcpb OUTP vcp qb VDD sg13_lv_pmos w=20u l=1u ng=4
 
 * Switched-capacitor CMFB
-* 150 fF sense capacitors, top plates on the CMFB node
-xcsp cmfb OUTP cap_cmim w=10u l=10u
-xcsn cmfb OUTN cap_cmim w=10u l=10u
-* 150 fF refresh capacitors: VCMO to vbn in P1, across the sense capacitors in P2
-xcrp rtp rbp cap_cmim w=10u l=10u
-xcrn rtn rbn cap_cmim w=10u l=10u
-* 1u/1u and 2u/1u transmission gates: pass the outputs and VCMO, 0.48 V to 0.72 V
+* 75 fF sense capacitors, top plates on the CMFB node; each output carries them twice in P2,
+* at 2.1 times their value in the settling time constant
+xcsp cmfb OUTP cap_cmim w=7.07u l=7.07u
+xcsn cmfb OUTN cap_cmim w=7.07u l=7.07u
+* 75 fF refresh capacitors: VCMO to vbn in P1, across the sense capacitors in P2
+xcrp rtp rbp cap_cmim w=7.07u l=7.07u
+xcrn rtn rbn cap_cmim w=7.07u l=7.07u
+* 1u/1u transmission gates, both halves alike: pass the outputs and VCMO, 0.48 V to 0.72 V.
+* A PMOS twice the NMOS left their charge unbalanced on the refresh capacitors, 10 mV of output
+* common mode at ff_hot.
 xmr1n rbp P2 OUTP VSS sg13_lv_nmos w=1u l=1u ng=1
-xmr1p rbp P2B OUTP VDD sg13_lv_pmos w=2u l=1u ng=1
+xmr1p rbp P2B OUTP VDD sg13_lv_pmos w=1u l=1u ng=1
 xmr2n rbn P2 OUTN VSS sg13_lv_nmos w=1u l=1u ng=1
-xmr2p rbn P2B OUTN VDD sg13_lv_pmos w=2u l=1u ng=1
+xmr2p rbn P2B OUTN VDD sg13_lv_pmos w=1u l=1u ng=1
 xmr3n rbp P1 VCMO VSS sg13_lv_nmos w=1u l=1u ng=1
-xmr3p rbp P1B VCMO VDD sg13_lv_pmos w=2u l=1u ng=1
+xmr3p rbp P1B VCMO VDD sg13_lv_pmos w=1u l=1u ng=1
 xmr4n rbn P1 VCMO VSS sg13_lv_nmos w=1u l=1u ng=1
-xmr4p rbn P1B VCMO VDD sg13_lv_pmos w=2u l=1u ng=1
+xmr4p rbn P1B VCMO VDD sg13_lv_pmos w=1u l=1u ng=1
 * 0.5u/0.13u NMOS: the top plates sit at 0.28 V to 0.37 V, 0.7 V of drive or more
 xmr5 rtp P2 cmfb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmr6 rtn P2 cmfb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

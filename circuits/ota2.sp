@@ -7,50 +7,54 @@ xmpd prd IB2 VDD VDD sg13_lv_pmos w=2u l=2u ng=2 $ two PMOS units of 1u/2u at 0.
 xmpdc IB2 vcp prd VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ cascode at 1 uA, holds xmpd at the VSD of the loads
 
 * tail
-xmtail tail IB2 VDD VDD sg13_lv_pmos w=24u l=2u ng=24 $ 24 PMOS units, 12 uA, VSD sat 0.14 V against 0.33 V at ss_cold
+xmtail tail IB2 VDD VDD sg13_lv_pmos w=12u l=2u ng=12 $ 12 PMOS units, 6 uA, integrator2 settles in 74 ns of its 113 ns phase at ss_cold, VSD 0.36 V against 0.14 V sat
 xcwtail tail VSS cparasitic c=5f $ wire estimate
 
 * input pair
-xminp foldn INP tail VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ 6 uA, gm/ID 21, gm 130 uS at tt
+xminp foldn INP tail VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ 3 uA, gm/ID 25, gm 77 uS at tt, 20 um for the gm per uA
 xminn foldp INN tail VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ matched to xminp
 xcwfp foldp VSS cparasitic c=5f $ wire estimate
 xcwfn foldn VSS cparasitic c=5f $ wire estimate
 
 * folding sinks
-* The CMFB drives the sinks rather than the loads: their 165 uS make the output common-mode
+* The CMFB drives the sinks rather than the loads: their 82 uS make the output common-mode
 * error from mirror mismatch five times smaller.
-xmbp foldp cmfb VSS VSS sg13_lv_nmos w=18u l=2u ng=18 $ 18 NMOS units, 9 uA, VDS sat 0.13 V, gm 165 uS at tt
-xmbn foldn cmfb VSS VSS sg13_lv_nmos w=18u l=2u ng=18 $ matched to xmbp
+xmbp foldp cmfb VSS VSS sg13_lv_nmos w=9u l=2u ng=9 $ 9 NMOS units, 4.5 uA, VDS sat 0.13 V, gm 82 uS at tt
+xmbn foldn cmfb VSS VSS sg13_lv_nmos w=9u l=2u ng=9 $ matched to xmbp
 
 * NMOS cascodes
-xmcnp OUTP vcn foldp VSS sg13_lv_nmos w=8u l=1u ng=2 $ 3 uA, gm 70 uS, L 1 um for gm ro 23, folding pole near 200 MHz
-xmcnn OUTN vcn foldn VSS sg13_lv_nmos w=8u l=1u ng=2 $ matched to xmcnp
+xmcnp OUTP vcn foldp VSS sg13_lv_nmos w=4u l=1u ng=1 $ 1.5 uA, width for the replica's 0.375 uA/um, gm 35 uS at tt, L 1 um for gm ro
+xmcnn OUTN vcn foldn VSS sg13_lv_nmos w=4u l=1u ng=1 $ matched to xmcnp
 
 * PMOS cascodes
-xmcpp OUTP vcp pcp VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ 3 uA, VSD sat 0.12 V, leaves the outputs 0.64 V at ss_cold
-xmcpn OUTN vcp pcn VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ matched to xmcpp
+xmcpp OUTP vcp pcp VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ 1.5 uA at 0.375 uA/um, VSD sat 0.12 V
+xmcpn OUTN vcp pcn VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ matched to xmcpp
 xcwpcp pcp VSS cparasitic c=3f $ wire estimate
 xcwpcn pcn VSS cparasitic c=3f $ wire estimate
 
 * PMOS loads
-xmlp pcp IB2 VDD VDD sg13_lv_pmos w=6u l=2u ng=6 $ 6 PMOS units, 3 uA, VSD 0.16 V to 0.26 V
-xmln pcn IB2 VDD VDD sg13_lv_pmos w=6u l=2u ng=6 $ matched to xmlp
+xmlp pcp IB2 VDD VDD sg13_lv_pmos w=3u l=2u ng=3 $ 3 PMOS units, 1.5 uA, VSD 0.16 V to 0.29 V
+xmln pcn IB2 VDD VDD sg13_lv_pmos w=3u l=2u ng=3 $ matched to xmlp
 
 * sink reference, also the CMFB reference
 xmpbn pbn IB2 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ one PMOS unit, 0.5 uA
 xmpbnc vbn vcp pbn VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ cascode, keeps xmpbn at the VSD of the reference diode
-xmbd vbn vbn VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ NMOS unit 1u/2u at 0.5 uA, 1/18 of a sink
+xmbd vbn vbn VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ NMOS unit 1u/2u at 0.5 uA, 1/9 of a sink
 xcwvbn vbn VSS cparasitic c=5f $ wire estimate
 
 * NMOS cascode bias
+* Set the folding nodes by the drop across xrcn, one cascode VGS below vcn, because IB2 times an
+* rppd follows UT of the bias core and so the sinks' saturation voltage over the corners.
 xmpcn vcn IB2 VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 $ half-width PMOS unit, 0.28 uA at tt
-xmcnd vcn vcn VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1 $ strong inversion at 0.28 uA, folding nodes at 0.20 V to 0.37 V over the corners
+xmcnd vcn vcn ycn VSS sg13_lv_nmos w=0.75u l=1u ng=1 $ replica of xmcnp at its 0.375 uA/um, source on xrcn like the cascode's on the folding node
+xrcn ycn VSS VSS rppd w=0.5u l=24.5u b=22 $ 295 kohm, 0.59 uA of xmcnd and xmncp: folding nodes at 0.15 V (ss_cold), 0.19 V (tt), 0.25 V (ff_hot), 40 to 85 mV above the sinks' VDS sat
+xcwycn ycn VSS cparasitic c=5f $ wire estimate
 xcwvcn vcn VSS cparasitic c=5f $ wire estimate
 
 * PMOS cascode bias
-* The sink copies the vcn diode rather than vbn, because vbn needs vcp and the pair could rest at zero current.
-xmncp vcp vcn VSS VSS sg13_lv_nmos w=0.3u l=24u ng=1 $ copy of xmcnd, 0.28 uA
-xmcpd vcp vcp VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 $ strong inversion at 0.28 uA, loads at VSD 0.16 V to 0.26 V
+* The sink copies the replica rather than vbn, because vbn needs vcp and the pair could rest at zero current.
+xmncp vcp vcn ycn VSS sg13_lv_nmos w=0.75u l=1u ng=1 $ copy of xmcnd on the same resistor, 0.30 uA at tt
+xmcpd vcp vcp VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 $ strong inversion at 0.30 uA, loads at VSD 0.16 V to 0.29 V
 xcwvcp vcp VSS cparasitic c=5f $ wire estimate
 
 * common-mode sense capacitors

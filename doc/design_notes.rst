@@ -90,6 +90,52 @@ Operating point with many OTA copies
    copies. Nodesets on every copy fix it. A 480 µm pair broke convergence
    again, which is one reason the pair stayed at 384 µm.
 
+Operating point with the 768 µm pair
+   With the 768 µm / 0.3 µm pair on the drawn ota1, the loop testbench's
+   operating point at ss_cold failed every stepping method, in the first
+   chopper state in one layout and in the second in the next. Nodesets at
+   the found voltages did not help, and neither did more stepping
+   iterations, KLU, or gmin = 1e-16 S alone. gmin = 1e-15 S with
+   pivrel = 0.1 solves both states at ss_cold, tt and ff_hot and in the ten
+   mismatch samples at tt, one of which still needs source stepping.
+
+Output common mode stepping with the chopper
+   In the first-integrator transient on the drawn core, ota1's output common
+   mode stood 41 mV to 50 mV below VCMO in one chopper state and 29 mV to
+   31 mV above it in the other at tt, and 54 mV to 63 mV below and 32 mV to
+   34 mV above at ff_hot (``integrator1_offset``, extracted layout of the
+   landing, read at the hold instants of every clock). ``ota1_loop`` solves
+   each static chopper state with an ideal servo and read 0.8 mV, so it never
+   saw the step. The extracted ota1 coupled CHB to the CMFB node through
+   14.0 fF and CH through 0.01 fF, and 14 fF of a 1.2 V clock on 300 fF of
+   sense capacitance is 56 mV. The cascode gates were unbalanced in the same
+   way (vcn1 5.62 fF from CH against 2.09 fF from CHB, vcn2 2.27 fF against
+   5.83 fF, vcp 2.25 fF against 6.02 fF). The VSS and VDD tracks are now
+   placed as a pair like the signal pairs, which moved CHB away from the
+   CMFB track, and every Metal2 track of vcn1, vcn2 and vcp in a channel
+   that carries both clocks runs the full width of the cell, so each lies
+   beside both clocks for the same length. ``layout/coupling.py`` reads the
+   extracted netlist in ``make layout`` and fails when the two clocks couple
+   to cmfb, vcn1, vcn2 or vcp by amounts more than 0.5 fF apart. It reads
+   0.015 fF against 0.008 fF on cmfb, and differences of 0.18 fF, 0.15 fF
+   and 0.12 fF on vcn1, vcn2 and vcp. The step between the chopper states
+   fell to about 0.5 mV. The chopper terms of x1's differential error moved
+   little, from 5.29 µV, 4.78 µV and 3.19 µV (normal mode, tt, ss_cold,
+   ff_hot) to 7.06 µV, 6.24 µV and 4.05 µV, and in calibration from
+   −2.19 µV, −0.25 µV and −5.45 µV to −1.64 µV, 0.83 µV and −6.28 µV, so
+   the step reached x1 mostly as common mode.
+
+Common-mode error from the refresh gates
+   With the step gone, a steady error stayed, −2.0 mV to −5.5 mV at tt,
+   −5.1 mV to −10.6 mV at ff_hot and 0 mV to 1.2 mV at ss_cold. The CMFB
+   refresh gates had a PMOS twice as wide as the NMOS, so the channel
+   charge that they leave on the refresh capacitors did not cancel, and the
+   difference grows as the thresholds fall at ff_hot. With both halves
+   1 µm / 1 µm the error is within −2.2 mV and 2.4 mV at tt and ff_hot, and
+   within 0.3 mV and 1.8 mV at ss_cold. Halving both halves to 0.5 µm made
+   it worse (4.3 mV at ff_hot), and so did a half-width CMFB reference
+   (−12.5 mV at ss_cold), whose narrow devices do not match a sink finger.
+
 Second OTA
 ----------
 
@@ -115,6 +161,146 @@ Reference replica in triode at ff_hot
 CMFB charge injection
    Refresh switches of 0.5 µm width gave a 59 mV common-mode offset in
    transient. Minimum switches bring it to 5 to 13 mV.
+
+Cascode bias that did not follow the bias core
+   The NMOS cascode gate was the VGS of a 0.3 µm / 24 µm diode at 0.28 µA,
+   which does not follow the sinks' saturation voltage, so the folding nodes
+   rose from 0.20 V at ss_cold and 0.27 V at tt to 0.37 V at ff_hot and
+   0.36 V at ff_hot_lowv (ff, 85 °C, 1.08 V). At ff_hot_lowv the DC gain
+   fell to half at ±182 mV of differential output, while x2 reaches 332 mV
+   (11 FS) at a DC input of 0.9 FS in the ideal loop. The gate now comes from
+   a replica of the cascode at its current density (0.75 µm / 1 µm) standing
+   on a 295 kΩ rppd, as in ota1. IB2·R follows UT of the bias core, so the
+   folding nodes sit at 0.15 V at ss_cold, 0.19 V at tt and 0.25 V at
+   ff_hot, 40 mV to 85 mV above the sinks' saturation voltage. The sink of
+   the PMOS cascode bias is a copy of the replica on the same resistor, so
+   ota2 still draws 20.5 µA at tt (``ota2_loop``: 20.48 µA before,
+   20.46 µA after). The output swing is the differential output at which the
+   DC gain falls to half, the smaller side (``ota_swing``, schematic, before
+   with ota2 as at 1d2b7c4):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before (mV)
+        - After (mV)
+      * - tt
+        - 525.4
+        - 655.6
+      * - ss_cold
+        - 570.3
+        - 644.1
+      * - ff_hot
+        - 400.5
+        - 627.5
+      * - ss_cold_bcs
+        - 525.8
+        - 627.2
+      * - ff_hot_lowv
+        - 181.8
+        - 433.1
+      * - ff_hot_wcs
+        - 475.0
+        - 637.5
+
+   The phase margins in ``ota2_loop`` moved by less than 0.3° at tt,
+   ss_cold and ff_hot, and the DC gain rose by 0.3 dB to 1.1 dB. The output
+   common-mode error there moved from 1.7 mV, 5.5 mV and −3.7 mV to 4.4 mV,
+   7.3 mV and 0.4 mV (7.6 mV at ss_cold_bcs), because at ss_cold the sinks
+   now sit 0.19 V below the VDS of their reference diode. The second
+   integrator's gain and settling in ``integrator2_step`` moved by less than
+   0.1 % and 0.2 ns.
+
+Time step too small in the second-integrator bench at ff_hot_wcs
+   ``integrator2_step`` at ff_hot_wcs stops at a clock edge with a time step
+   too small on the supply node after changes as small as 1 fF on vcn, with
+   the old cascode bias as with the new one. The resistor segments of xrcn
+   are 24.5 µm long, with which the run completes. 25 µm stopped it at
+   1.395 µs.
+
+Second OTA current above what the second integrator needs
+   ota2 drew 20.5 µA at tt, with a 12 µA tail, 9 µA sinks and 3 µA in each
+   cascode branch, while the second integrator settled in 45 ns of its
+   113 ns phase at ss_cold. The modulator's supply current was 215.7 µA
+   against 220 µA, and ota1 needs more tail current at ss_cold. The tail,
+   the folding branch and the loads were halved at their former current
+   density: the tail is 12 units (6 µA), the sinks 9 units (4.5 µA), the
+   cascodes 4 µm wide (1.5 µA, the replica's 0.375 µA/µm) and the loads
+   3 units. The input pair keeps its 20 µm, so its gm/ID rises from 21 to
+   25 and its gm falls only from 130 µS to 77 µS. The bias legs, IB2 and
+   the cascode bias are unchanged, so the folding nodes (0.15 V to 0.25 V),
+   the loads' VSD and the output swing stay where they were. ota2 now draws
+   11.3 µA at tt, 9.2 µA less.
+
+   The integrating-phase margin rises by about 1°, and the hold-phase and
+   common-mode margins fall by up to 3°. DC gain rises by 1.5 dB, because
+   the output resistance doubles while gm falls by 40 %. Settling is what
+   limits the cut. The second integrator now settles in 74 ns at ss_cold,
+   and a copy of ``integrator2_step`` with the x1 step raised to 56 mV (the
+   largest x1 within full scale, so the pair partly slews) gave 75 ns.
+   Figures before and after the cut (``ota2_loop``, ``ota_swing``,
+   ``integrator2_step``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (before, after)
+        - tt
+        - ss_cold
+        - ff_hot
+      * - ota2 supply current (µA)
+        - 20.46, 11.28
+        - 15.18, 8.35
+        - 28.17, 15.57
+      * - Phase margin, integrating phase (°)
+        - 84.1, 85.3
+        - 84.8, 85.8
+        - 83.0, 84.5
+      * - Phase margin, hold phase (°)
+        - 87.8, 87.1
+        - 92.4, 90.6
+        - 85.6, 85.6
+      * - Common-mode loop phase margin (°)
+        - 85.7, 82.9
+        - 86.0, 83.4
+        - 85.9, 82.9
+      * - Output common-mode error (mV)
+        - 4.36, 4.42
+        - 7.34, 7.40
+        - 0.38, 0.43
+      * - DC gain (dB)
+        - 54.9, 56.4
+        - 55.9, 57.4
+        - 54.1, 55.6
+      * - Output swing (mV)
+        - 655.6, 655.4
+        - 644.1, 643.9
+        - 627.5, 627.3
+      * - Second integrator settling (ns)
+        - 37.2, 61.4
+        - 45.5, 74.4
+        - 30.4, 50.2
+      * - Second integrator gain
+        - 0.9968, 0.9972
+        - 0.9971, 0.9973
+        - 0.9959, 0.9964
+
+   In the model bench, ota2's closed-loop bandwidth went from 14.0 MHz to
+   8.5 MHz at tt and from 11.9 MHz to 7.1 MHz at ss_cold. The model takes
+   only ota2's gain and noise, so the SNDR hardly moved: 75.46 dB to
+   75.50 dB at tt and 76.61 dB to 76.70 dB at ss_cold. The calibration
+   error moved from 4.05 µV to 4.59 µV at tt and from 3.90 µV to 4.10 µV at
+   ss_cold, because the first-integrator offset run in that bench carries
+   the second integrator as the load of x1. The whole-modulator supply
+   current should fall by the same 9.2 µA, but ``modulator_dc`` was not run
+   again.
+
+   In 10 fixed-seed mismatch samples of ``ota2_loop`` at tt, the output
+   common-mode error spreads with a sigma of 1.94 mV before the cut and
+   1.87 mV after, so the halved sinks do not dominate it. Note that the
+   same sample exceeds the testbench's 10 mV both before (10.68 mV) and
+   after (10.95 mV). No row runs ``ota2_loop`` with mismatch.
 
 First integrator measurement
 ----------------------------
@@ -176,6 +362,54 @@ working and no row was missed. The worst figures were:
      - 3.83 ns
      - ff_hot_lowv
 
+The output swing bench ``ota_swing`` was added to the crossings later and
+was run alone at the four corners, with the extracted ota1. The smallest
+swings, where the DC gain falls to half, were 166.0 mV for ota1 and
+433.1 mV for ota2, both at ff_hot_lowv. After the change to ota2's cascode
+bias, ``ota2_loop`` and ``integrator2_step`` were run again at the four
+corners. ota2's phase margin is still 83.0° at worst (ff_hot_lowv), and the
+second integrator's gain at ff_hot_lowv rose from 0.994 to 0.995.
+
+After the cut of ota2's current (see the second OTA notes), ``make crossings``
+was run again with ``ota2_loop``, ``ota_swing`` and ``integrator2_step``.
+Every row stayed met. The worst figures over the four corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before the cut
+     - After the cut
+     - Where
+   * - ota2 phase margin
+     - 83.0°
+     - 84.6°
+     - ff_hot_lowv
+   * - ota2 hold-phase margin
+     - 86.8°
+     - 86.5°
+     - ff_hot_wcs
+   * - ota2 common-mode loop margin
+     - 85.3°
+     - 82.5°
+     - ff_hot_wcs
+   * - ota2 output common-mode error
+     - 7.63 mV
+     - 7.70 mV
+     - ss_cold_bcs
+   * - ota2 output swing
+     - 433.1 mV
+     - 433.0 mV
+     - ff_hot_lowv
+   * - Second integrator settling
+     - 45.5 ns
+     - 74.4 ns
+     - ss_cold (71.0 ns at ff_hot_wcs)
+   * - Second integrator gain
+     - 0.9954
+     - 0.9960
+     - ff_hot_lowv
+
 Switch on-resistance
 --------------------
 
@@ -209,9 +443,9 @@ range at ss_cold, with its gate fully on. The recorded worst values are:
    * - ota1 source chopper, PMOS 10 µm, two fingers
      - VDD − 0.3 V to VDD − 0.1 V
      - 709 Ω
-   * - CMFB gate, 1 µm / 2 µm, L 1 µm
+   * - CMFB gate, 1 µm / 1 µm, L 1 µm
      - 0.4 V to 0.8 V
-     - 22.2 kΩ
+     - 37.1 kΩ
    * - switchcap2 sampling gate, 5 µm, L 1 µm
      - 0.4 V to 0.8 V
      - 7.2 kΩ
@@ -319,6 +553,123 @@ Slow drift of the bias after the operating point
    with them by up to 0.15 µV a clock per clock. The benches order their
    segments so that a linear drift cancels (normal, calibration,
    calibration, normal), and the bit-pattern bench fits it as a term.
+
+Settling band set by each case's own step
+   The settling band was 0.5 % of the step that each case makes. In the
+   full-scale case (input at −FS against the bit) that step is 60.2 mV, so
+   the band was 1 % of a full-scale DAC step, and the binding row read
+   93.8 ns at ss_cold where the case needs 103.3 ns. ``measure/settling.py``
+   now takes the DAC step from the zero-input case of the same run and
+   judges every case against 0.5 % of it (0.151 mV), and a test holds a
+   waveform that the relative band passes and the absolute band fails.
+
+Shift of x1 between the phases read as settling
+   With the 768 µm pair, ``integrator1_step`` at ff_hot read 117.2 ns, the
+   whole phase, although x1 moved by less than 1 µV in the last 10 ns of
+   every integrating phase. From the end of P2 to the hold in the next P1,
+   x1 jumped by ±0.43 mV with the chopper and by a further 0.13 mV in every
+   phase, whatever the step (0.08 mV on the landing's ota1). That shift is
+   the OTA's unchopped offset and the switch charge as P2 opens, which x1
+   shows differently in P2 and in P1. It is an offset, which calibration
+   removes, and it no longer fits in the 0.15 mV band. The measurement now
+   fits the jump as a constant, a chopper share and a share that follows the
+   step's sign, takes the first two off the held value, and prints the
+   constant (``hold_shift_*_uv``). A step still short when P2 ends follows
+   its sign and stays in, and a test holds both cases. Read the old way, the
+   same runs give 76.5 ns, 91.4 ns and 117.2 ns at tt, ss_cold and ff_hot,
+   and read the new way 66.6 ns, 82.9 ns and 53.7 ns (extracted, full-scale
+   case). The shift is 97 µV, 67 µV and 129 µV. Note that a step that falls
+   short in one direction only also moves the constant, so half of such a
+   shortfall is taken off with it.
+
+Speed for the absolute band
+   Fitted against the rate of change of x1, the settling on the drawn core
+   is one pole with τ = 14.6 ns at ss_cold from 30 ns to 105 ns into the
+   phase, and the full-scale case adds about 4.6 ns of slewing, when the
+   pair's current swing cuts off one 10.6 µA cascode branch. The time
+   constant is C/(β·Gm) with about 19 pF of C/β, of which the output
+   capacitance counts 2.1 times its value and the virtual ground once.
+   switchcap1's outputs carried 730 fF each, the CMFB capacitors 300 fF in
+   P2, and the Metal4 straps of the bottom plates ran under the plates of
+   other nets. Each change below was run alone from the layout with the
+   balanced clock coupling (``integrator1_step`` at ss_cold, extracted,
+   zero-input and full-scale cases, read with the shift between the phases
+   still counted, see above):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Zero input (ns)
+        - Full scale (ns)
+        - Supply at tt
+      * - Balanced clock coupling, 384 µm / 0.35 µm pair, 28-unit tail
+        - 90.8
+        - 103.2
+        - 215.7 µA
+      * - CMFB capacitors 75 fF, bottom-plate straps 0.2 µm wide
+        - 89.0
+        - 101.6
+        - same
+      * - as above, pair 288 µm / 0.25 µm
+        - 89.9
+        - 102.8
+        - same
+      * - as above, pair 384 µm / 0.25 µm
+        - 87.1
+        - 100.1
+        - same
+      * - as above, pair 384 µm / 0.2 µm
+        - 87.4
+        - 100.8
+        - same
+      * - as above, pair 480 µm / 0.25 µm
+        - 85.3
+        - 98.3
+        - same
+      * - as above, pair 576 µm / 0.25 µm
+        - 84.2
+        - 97.1
+        - same
+      * - as above, pair 576 µm / 0.2 µm
+        - 85.2
+        - 98.4
+        - same
+      * - as above, pair 768 µm / 0.25 µm
+        - 83.2
+        - 95.7
+        - same
+      * - as above, pair 768 µm / 0.3 µm
+        - 83.2
+        - 95.4
+        - same
+      * - as above, pair 960 µm / 0.25 µm
+        - 84.1
+        - 96.1
+        - same
+      * - pair 384 µm / 0.25 µm, PMOS sources of 20 µA
+        - 86.0
+        - 97.5
+        - +10 µA
+      * - pair 384 µm / 0.35 µm, 32-unit tail
+        - 81.4
+        - 94.5
+        - +20 µA
+      * - pair 384 µm / 0.25 µm, 32-unit tail
+        - 79.4
+        - 92.8
+        - +20 µA
+      * - pair 768 µm / 0.3 µm, 30-unit tail
+        - 79.2
+        - 91.4
+        - +10.6 µA
+
+   A wider pair pays for its gate and drain load up to about 768 µm at
+   ss_cold, and tail current buys about twice the settling of the same
+   current in the PMOS sources. The design takes the last row. Its 10.6 µA
+   come from ota2, whose current was halved (see Second OTA), and the
+   supply current at tt is about 217 µA. The bottom-plate straps of the
+   first run were 0.5 µm wide, and 0.2 µm cut 74 fF from each output.
 
 First integrator layout
 -----------------------
@@ -428,6 +779,179 @@ Calibration rows at −0.1 V on the drawn core
    with the low-side connection from 9.23 µV to 13.5 µV, so the stacked
    ties were not adopted. The case stands in ``signoff/pending``.
 
+Open switches below VSS
+   A junction does not explain the rows. ``switch_leak`` at ff_hot (an
+   operating point of single switches with their gate and bulk on VSS)
+   gives 0.49 pA for a 16 µm switch with both terminals at −0.1 V. Its
+   channel does: with one terminal at −0.13 V and the other at −0.1 V it
+   passes 241 nA, because the lower terminal acts as a source 0.13 V below
+   the gate. With 30 mV the other way it passes 109 nA, and a 24 µm VSS tie
+   with its plate at −0.1 V passes 258 nA. The VSS ties leak
+   alike into both plates, which in calibration are driven from INN through
+   equal paths, so their leak cancels to first order, and resizing them
+   could not help. The open INP switch is different. It has INP on one side
+   and ip, held on INN through xscal, on the other, so the shunt voltage
+   drives its current through xscal into the plate that samples INN. The
+   low-side connection with INP at −0.13 V is the worst case. The shift is
+   not linear in the shunt voltage, because the current grows exponentially
+   with the lower terminal.
+
+INP switch as a T of its own
+   The first change of structure split the INP switch into two 32 µm switches
+   in series (together one 16 µm switch), with their middle node im held on
+   INN by a static 2 µm switch while CAL is high. The open half next to ip then had almost no
+   voltage across it, and the current of the half next to INP went to INN
+   outside the sampling path. The replica xscal was unchanged, so the INP
+   plate sampled INN through the same impedance as before, and the NOR that
+   drives gsel was four times larger for 64 µm of gate.
+   The change removed the INP term (table below). On the drawn core at
+   −0.1 V the low-side figure that remains comes from a drift per clock
+   that itself falls by about 0.4 µV every clock, which the calibration
+   bench, with its low-side segments last, does not cancel. The drift in
+   calibration still moves by 0.14 µV to 0.23 µV per mV of INN. Only the
+   capacitance of a top plate to fixed nodes carries charge when the plate
+   moves from VCMI to its OTA input, and the top plates' capacitance to VSS
+   differs by 4.1 fF (133.3 fF and 129.2 fF). With the plates returned to
+   VSS, the OTA inputs sit about 0.9 times the input common mode away from
+   VCMI, on the other side (0.09 V above it at −0.1 V), so every move of
+   the sampled common mode reaches the difference.
+
+Bottom plates returned to INN
+   The second returned the plates to INN in P2 instead of VSS,
+   together with the T of the INP switch. The OTA inputs then settle at
+   VCMI at every input common mode, and in calibration neither open tie has
+   a voltage across it. With the ota1 of 1d2b7c4 the calibration rows were
+   met at every corner and both ends of the range (table below), and the
+   calibration error fell from 4.13 µV to 2.81 µV at ff_hot and −0.1 V.
+   But ``integrator1_step`` at ff_hot and −0.1 V stopped 3.76 µs in with
+   'timestep too small' on vdd, where the core at 1d2b7c4 and the INP T
+   alone finish in 71.0 ns and 70.5 ns. With the faster ota1 (768 µm pair,
+   30-unit tail) at input common mode 0, x1 jumped by about 1 mV in P1 at
+   ff_hot and never entered the band (117.2 ns in ``integrator1_step``),
+   and ``low_side_shift`` read 6.97 µV at ff_hot against 6 µV
+   (``integrator1_cal``, extracted). In operation the ties would also draw
+   the common-mode share of the sampled charge from INN, and with the
+   input below VSS the open tie of the INP plate leaks in proportion to the
+   shunt voltage, a gain error at ff_hot that no bench measures yet. The
+   change was not adopted, and the plates still return to VSS.
+
+   Two other returns were rejected. Shorting the plates to each other
+   through the two ties, with their middle node held on VSS in P1 only,
+   leaves the common mode of the OTA inputs without a reference. At ff_hot
+   and −0.1 V the calibration error went to 45.4 µV and the output common
+   mode to −10.7 mV, although the shifts were 4.41 µV and 1.43 µV and
+   settling at ss_cold took 85.1 ns and 100.8 ns.
+   Shorting the plates through one 24 µm switch and returning the INN
+   plate to INN through another gave 5.36 µV and 5.13 µV and slowed the
+   settling at ss_cold by 3.7 ns (92.5 ns and 106.9 ns).
+
+The runs are ``signoff sim signoff/seishuntmod.toml BENCH --corner CORNER
+--at vcm=VCM --samples 0`` on the extracted first integrator. The reference
+is the core at 1d2b7c4. The first two rows use the switchcap1 schematic
+with the extracted ota1, and every run uses the ota1 of 1d2b7c4. Settling gives ``settle_zero_ns`` and
+``settle_full_ns`` of ``integrator1_step``. Note that the reference itself
+settles in 103.2 ns at ss_cold in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - INP T
+     - INP T, plates to INN
+   * - ``cal_shift_uv``, ff_hot, −0.1 V, schematic
+     - 4.84
+     - 3.29
+     - not run
+   * - ``low_side_shift_uv``, ff_hot, −0.1 V, schematic
+     - 5.27
+     - 0.71
+     - not run
+   * - ``cal_shift_uv``, ff_hot, −0.1 V
+     - 11.2
+     - 3.53
+     - 3.35
+   * - ``low_side_shift_uv``, ff_hot, −0.1 V
+     - 14.3
+     - 9.34
+     - 1.20
+   * - ``cm_per_mv_cal_uv``, ff_hot, −0.1 V
+     - 0.65
+     - 0.23
+     - 0.14
+   * - ``cal_shift_uv``, tt, −0.1 V
+     - not run
+     - 4.47
+     - 3.93
+   * - ``low_side_shift_uv``, tt, −0.1 V
+     - not run
+     - 6.14
+     - 0.79
+   * - ``cal_shift_uv``, ss_cold, −0.1 V
+     - not run
+     - 4.62
+     - 4.03
+   * - ``low_side_shift_uv``, ss_cold, −0.1 V
+     - not run
+     - 5.81
+     - 0.95
+   * - ``cal_shift_uv``, ff_hot, 0.1 V
+     - not run
+     - 3.98
+     - 3.14
+   * - ``low_side_shift_uv``, ff_hot, 0.1 V
+     - not run
+     - 3.69
+     - 1.77
+   * - ``cal_shift_uv``, tt, 0.1 V
+     - not run
+     - not run
+     - 4.44
+   * - ``low_side_shift_uv``, tt, 0.1 V
+     - not run
+     - not run
+     - 2.17
+   * - ``cal_shift_uv``, ss_cold, 0.1 V
+     - not run
+     - not run
+     - 3.48
+   * - ``low_side_shift_uv``, ss_cold, 0.1 V
+     - not run
+     - not run
+     - 0.53
+   * - ``cal_error_uv``, ff_hot, −0.1 V
+     - 4.13
+     - not run
+     - 2.81
+   * - ``cal_error_uv``, tt, 0 V
+     - not run
+     - not run
+     - 2.79
+   * - ``out_cm_error_mv``, ff_hot, −0.1 V
+     - 13.9
+     - not run
+     - −10.8
+   * - settling, ss_cold, 0 V (ns)
+     - 90.8, 103.2
+     - 90.1, 102.6
+     - 88.4, 101.8
+   * - settling, ss_cold, 0.1 V (ns)
+     - not run
+     - not run
+     - 88.3, 101.9
+   * - settling, ff_hot, −0.1 V (ns)
+     - 63.7, 71.0
+     - 63.0, 70.5
+     - stopped
+   * - settling, ff_hot, 0.1 V (ns)
+     - not run
+     - not run
+     - 64.4, 72.5
+   * - settling, tt, 0 V (ns)
+     - 77.2, 87.2
+     - not run
+     - 75.5, 85.7
+
 Real-number model
 -----------------
 
@@ -487,17 +1011,17 @@ Recorded runs of ``make model-sweeps``
    to the model. At tt, ss_cold and ff_hot (extracted first integrator, one
    seed), beside the sign-off run at the same commit:
 
-   ========================================  =======  =======  =======
-   Figure                                    tt       ss_cold  ff_hot
-   ========================================  =======  =======  =======
-   SNDR, sign-off parameters (dB)            75.8     76.6     75.4
-   SNDR with E and the INN term (dB)         75.4     76.3     75.1
-   SNDR without chopping (dB)                65.4     66.9     61.2
-   E, charge per transition (µV)             3.38     2.72     3.76
-   Integrator leak (ppm a clock)             254      157      496
-   DC sweep, reading less input, ±29 mV (µV) 114-121  87-94    148-158
-   Overload recovery from +35 mV (clocks)    9        5        13
-   ========================================  =======  =======  =======
+   ==========================================  ========  =======  =======
+   Figure                                      tt        ss_cold  ff_hot
+   ==========================================  ========  =======  =======
+   SNDR, sign-off parameters (dB)              75.8      76.6     75.4
+   SNDR with E and the INN term (dB)           75.4      76.3     75.1
+   SNDR without chopping (dB)                  65.4      66.9     61.2
+   E, charge per transition (µV)               3.38      2.72     3.76
+   Integrator leak (ppm a clock)               254       157      496
+   DC sweep, reading less input, ±29 mV (µV)   114-121   87-94    148-158
+   Overload recovery from +35 mV (clocks)      9         5        13
+   ==========================================  ========  =======  =======
 
    The charge per transition costs about 0.3 dB. Without chopping, the input
    pair's flicker noise takes the SNDR 7 dB to 13 dB below the limit, as

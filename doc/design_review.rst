@@ -5,7 +5,10 @@ The plan of the modulator was reviewed against its specification before any
 design work, by reading and hand calculation, with one single-device ``.noise``
 run for the first finding. A second review of the plan added two cases
 (C1 and C2). The first transistor-level cut was then reviewed by reading its
-netlists and benches and by short variant runs, which gave cases R1 to R10. The table keeps each failing case, its severity, the fix and the
+netlists and benches and by short variant runs, which gave cases R1 to R10.
+The signed-off design was reviewed the same way, which gave cases R11 to
+R17, of which R11, R12 and R17 concern the drawn first integrator and the
+OTAs and are listed here. The table keeps each failing case, its severity, the fix and the
 test or run that covers it. Where a covering run is left out of CI, the
 item stands in ``signoff/pending`` and the table says so.
 
@@ -263,3 +266,45 @@ item stands in ``signoff/pending`` and the table says so.
      - Failure paths of the command on a short case in
        ``tests/test_model.py`` (ngspice failing, a short and a garbled
        waveform, a failed block run); ``modulator_dc`` at every corner.
+   * - R11
+     - The settling band was 0.5 % of the step of each case, so in the
+       full-scale case (a 60.2 mV step) it was 1 % of the DAC step. Read
+       against 0.5 % of the 30.2 mV DAC step, the drawn core settled in
+       103.3 ns at ss_cold against the 100 ns row.
+     - blocking
+     - ``measure/settling.py`` takes the DAC step from the bench's
+       zero-input case and judges every case against 0.5 % of it. ota1's
+       pair became 768 µm / 0.3 µm and its tail 30 units, the CMFB
+       capacitors 75 fF, and switchcap1's bottom-plate straps 0.2 µm wide.
+       The 10.6 µA come from ota2, whose current was halved. The attempts
+       are in the design notes.
+     - ``test_band_is_a_share_of_the_dac_step_not_of_the_case_step`` and the other band
+       tests in ``tests/test_measure.py``; ``integrator1_settling`` at every
+       corner on the extracted core; ``make crossings`` and
+       ``make common-mode``.
+   * - R12
+     - ota1's output common mode stepped with the chopper in the
+       first-integrator transient (about 40 mV to 60 mV below VCMO in one
+       state and 30 mV above in the other at tt), while ``ota1_loop``
+       judged each static state with an ideal servo. The extracted ota1
+       coupled CHB to the CMFB node through 14.0 fF and CH through 0.01 fF.
+     - serious
+     - The common-mode rows read the transient of ``integrator1_offset`` at
+       the hold instants, the worse chopper state against VCMO. The layout
+       pairs the VSS and VDD tracks and runs the cascode-gate tracks past
+       both clocks alike. The steady error that remained came from CMFB
+       refresh gates with a PMOS twice the NMOS, which are now equal.
+     - ``ota1_output_common_mode`` at every corner and
+       ``ota1_output_common_mode_mismatch`` in 10 samples at tt, on the
+       model bench; ``layout/coupling.py`` in ``make layout`` with
+       ``tests/test_coupling.py``.
+   * - R17
+     - ota2's NMOS cascode bias did not follow the corners, so its gain
+       halved at ±182 mV of differential output at ff_hot_lowv, where x2
+       reaches 332 mV at 0.9 FS DC. No row looked at either OTA's swing.
+     - serious
+     - ota2's cascode gate comes from a replica on an rppd resistor, as in
+       ota1. ``benches/ota_swing.sp`` reads the differential output at
+       which each OTA's DC gain falls to half.
+     - ``ota1_swing`` (at least 75 mV) and ``ota2_swing`` (at least
+       400 mV) at every corner, and ``ota_swing`` in ``make crossings``.

@@ -6,7 +6,7 @@ import klayout.db as db
 # ota1 transistors: type, drain, gate, source, body, total width (um), length (um), fingers
 OTA1_MOS = {
     "xmb0": ("p", "IB1", "IB1", "VDD", "VDD", 7, 1, 1),
-    "xmp1": ("p", "vbn", "IB1", "VDD", "VDD", 3.46, 1, 1),
+    "xmp1": ("p", "vbn", "IB1", "VDD", "VDD", 3.66, 1, 1),
     "xmnr": ("n", "xr", "vbn", "VSS", "VSS", 2.5, 2, 1),
     "xmnrc": ("n", "vbn", "vcn1", "xr", "VSS", 6, 0.5, 1),
     "xmp2": ("p", "vcn1", "IB1", "VDD", "VDD", 1.75, 1, 1),
@@ -20,9 +20,9 @@ OTA1_MOS = {
     "xmi2": ("n", "INN", "CH", "gb", "VSS", 10, 0.13, 2),
     "xmi3": ("n", "INP", "CHB", "gb", "VSS", 10, 0.13, 2),
     "xmi4": ("n", "INN", "CHB", "ga", "VSS", 10, 0.13, 2),
-    "xmt": ("p", "ps", "IB1", "VDD", "VDD", 196, 1, 28),
-    "xma": ("p", "fa", "ga", "ps", "ps", 384, 0.35, 48),
-    "xmb": ("p", "fb", "gb", "ps", "ps", 384, 0.35, 48),
+    "xmt": ("p", "ps", "IB1", "VDD", "VDD", 210, 1, 30),
+    "xma": ("p", "fa", "ga", "ps", "ps", 768, 0.3, 48),
+    "xmb": ("p", "fb", "gb", "ps", "ps", 768, 0.3, 48),
     "xmna": ("n", "fa", "cmfb", "VSS", "VSS", 80, 2, 32),
     "xmnb": ("n", "fb", "cmfb", "VSS", "VSS", 80, 2, 32),
     "xmk1": ("n", "fa", "CH", "sa", "VSS", 5, 0.13, 1),
@@ -42,13 +42,13 @@ OTA1_MOS = {
     "xmcpa": ("p", "OUTN", "vcp", "qa", "VDD", 20, 1, 4),
     "xmcpb": ("p", "OUTP", "vcp", "qb", "VDD", 20, 1, 4),
     "xmr1n": ("n", "rbp", "P2", "OUTP", "VSS", 1, 1, 1),
-    "xmr1p": ("p", "rbp", "P2B", "OUTP", "VDD", 2, 1, 1),
+    "xmr1p": ("p", "rbp", "P2B", "OUTP", "VDD", 1, 1, 1),
     "xmr2n": ("n", "rbn", "P2", "OUTN", "VSS", 1, 1, 1),
-    "xmr2p": ("p", "rbn", "P2B", "OUTN", "VDD", 2, 1, 1),
+    "xmr2p": ("p", "rbn", "P2B", "OUTN", "VDD", 1, 1, 1),
     "xmr3n": ("n", "rbp", "P1", "VCMO", "VSS", 1, 1, 1),
-    "xmr3p": ("p", "rbp", "P1B", "VCMO", "VDD", 2, 1, 1),
+    "xmr3p": ("p", "rbp", "P1B", "VCMO", "VDD", 1, 1, 1),
     "xmr4n": ("n", "rbn", "P1", "VCMO", "VSS", 1, 1, 1),
-    "xmr4p": ("p", "rbn", "P1B", "VCMO", "VDD", 2, 1, 1),
+    "xmr4p": ("p", "rbn", "P1B", "VCMO", "VDD", 1, 1, 1),
     "xmr5": ("n", "rtp", "P2", "cmfb", "VSS", 0.5, 0.13, 1),
     "xmr6": ("n", "rtn", "P2", "cmfb", "VSS", 0.5, 0.13, 1),
     "xmr7": ("n", "rtp", "P1", "vbn", "VSS", 0.5, 0.13, 1),
@@ -67,10 +67,10 @@ OTA1_CAP = {
     "xcdn2": ("vcn2", "VSS", 18.2, 18.2),
     "xcdp": ("vcp", "VDD", 18.2, 18.2),
     "xcdb": ("IB1", "VDD", 25.8, 25.8),
-    "xcsp": ("cmfb", "OUTP", 10, 10),
-    "xcsn": ("cmfb", "OUTN", 10, 10),
-    "xcrp": ("rtp", "rbp", 10, 10),
-    "xcrn": ("rtn", "rbn", 10, 10),
+    "xcsp": ("cmfb", "OUTP", 7.07, 7.07),
+    "xcsn": ("cmfb", "OUTN", 7.07, 7.07),
+    "xcrp": ("rtp", "rbp", 7.07, 7.07),
+    "xcrn": ("rtn", "rbn", 7.07, 7.07),
 }
 
 OTA1_PORTS = "INP INN OUTP OUTN IB1 VCMO CH CHB P1 P1B P2 P2B VDD VSS".split()
@@ -687,7 +687,7 @@ def switchcap1(layout, kit):
     for (i, net), xs in bottom_reach.items():
         y = y0 + i * UNIT_PITCH + UNIT_CAP / 2 + (bottom_slots.index(net) - 3) * 1.5
         x = trunks[net]
-        sheet.box("Metal4", min(min(xs) - 4.0, x - 0.2), y - 0.25, max(max(xs) + 4.0, x + 0.2), y + 0.25)
+        sheet.box("Metal4", min(min(xs) - 4.0, x - 0.2), y - 0.1, max(max(xs) + 4.0, x + 0.2), y + 0.1)
         sheet.square("Via3", x, y, CUT)
         block.points.setdefault(net, []).append((x, y))
 

@@ -77,11 +77,13 @@ def settle_time(time, signal, before, begin, end, after, band, ripple=0.0):
 
 
 def chopper_ripple(time, signal, chopper, vdd, found):
-    """Jump of x1 from the end of P2 to the next hold that follows the chopper phase, one value a phase.
+    """Jump of x1 from the end of P2 to the next hold that is not settling, one value a phase.
 
-    The jump is fitted as r c + g s, with c the chopper phase (+1 or -1) in the next P1 and s the sign of
-    the step. Only r c is the chopper's: g s is the step still settling, and stays in. The bit pattern must
-    not tie the sign of the step to the chopper phase, or the two cannot be told apart.
+    The jump is fitted as k + r c + g s, with c the chopper phase (+1 or -1) in the next P1 and s the sign
+    of the step. r c is the OTA's offset turning over with the chopper, and k the same shift in every
+    phase, from the offset that the choppers leave and the switch charge as P2 opens, which x1 shows
+    differently in P2 and in P1. Both are taken off. g s is the step still settling, and stays in. The
+    bit pattern must give steps of both signs and must not tie their sign to the chopper phase.
     """
     jumps, phases_of_chopper, signs = [], [], []
     for before, begin, end, after in found:
@@ -91,11 +93,11 @@ def chopper_ripple(time, signal, chopper, vdd, found):
             raise WaveformError(f"CH is {level:.3f} V at {after * 1e9:.1f} ns, neither 0 nor 1")
         phases_of_chopper.append(1.0 if level > vdd / 2 else -1.0)
         signs.append(np.sign(value_at(time, signal, after) - value_at(time, signal, before)))
-    matrix = np.column_stack([phases_of_chopper, signs])
-    if np.linalg.matrix_rank(matrix) < 2:
-        raise WaveformError("the bit pattern ties the sign of each step to the chopper phase, so the chopper's jump cannot be told from settling")
-    (ripple, _), *_ = np.linalg.lstsq(matrix, np.array(jumps), rcond=None)
-    return [ripple * phase for phase in phases_of_chopper]
+    matrix = np.column_stack([np.ones(len(jumps)), phases_of_chopper, signs])
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise WaveformError("the bit pattern ties the sign of each step to the chopper phase, or gives steps of one sign only, so the chopper's jump cannot be told from settling")
+    (shift, ripple, _), *_ = np.linalg.lstsq(matrix, np.array(jumps), rcond=None)
+    return [shift + ripple * phase for phase in phases_of_chopper], float(ripple), float(shift)
 
 
 def held_steps(time, signal, found, ripples):
@@ -107,7 +109,7 @@ def held_steps(time, signal, found, ripples):
 def dac_step(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, least_step):
     """Mean size of the steps inside [start, stop], which at zero input is the full-scale DAC step."""
     found = phases(time, p1d, p2d, p2, vdd, start, stop)
-    ripples = chopper_ripple(time, signal, chopper, vdd, found)
+    ripples, _, _ = chopper_ripple(time, signal, chopper, vdd, found)
     size = float(np.mean(np.abs(held_steps(time, signal, found, ripples))))
     if size < least_step:
         raise WaveformError(f"the mean step between {start * 1e9:.0f} ns and {stop * 1e9:.0f} ns is {size * 1e3:.3f} mV, below {least_step * 1e3:.1f} mV: the integrator did not integrate")
@@ -116,14 +118,14 @@ def dac_step(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, least_step):
 
 def worst_case(time, signal, chopper, p1d, p2d, p2, vdd, start, stop, band, least_step):
     found = phases(time, p1d, p2d, p2, vdd, start, stop)
-    ripples = chopper_ripple(time, signal, chopper, vdd, found)
+    ripples, chopper_share, shift = chopper_ripple(time, signal, chopper, vdd, found)
     worst = None
     for (before, begin, end, after), ripple in zip(found, ripples):
         settle, step = settle_time(time, signal, before, begin, end, after, band, ripple)
         if abs(step) < least_step:
             raise WaveformError(f"the step at {begin * 1e9:.1f} ns is {step * 1e3:.3f} mV, below {least_step * 1e3:.1f} mV: the integrator did not integrate")
         if worst is None or settle > worst[0]:
-            worst = (settle, step, begin, abs(ripple))
+            worst = (settle, step, begin, abs(chopper_share), shift)
     return worst
 
 
@@ -161,17 +163,18 @@ def main(arguments=None):
 
         results = []
         for name, start, stop in cases:
-            settle, step, begin, ripple = worst_case(wave["time"], signal, *clocks, start, stop, band, options.least_step)
-            results.append((name, settle, step, begin, ripple))
+            settle, step, begin, ripple, shift = worst_case(wave["time"], signal, *clocks, start, stop, band, options.least_step)
+            results.append((name, settle, step, begin, ripple, shift))
     except WaveformError as error:
         print(f"settling: error: {error}", file=sys.stderr)
         return 1
     print(f"dac_step_mv = {full_scale * 1e3:.3f}")
     print(f"band_mv = {band * 1e3:.4f}")
-    for name, settle, step, begin, ripple in results:
+    for name, settle, step, begin, ripple, shift in results:
         print(f"settle_{name}_ns = {settle * 1e9:.3f}")
         print(f"step_{name}_mv = {step * 1e3:.3f}")
         print(f"chopper_jump_{name}_uv = {ripple * 1e6:.1f}")
+        print(f"hold_shift_{name}_uv = {shift * 1e6:.1f}")
         print(f"settle_ns = {settle * 1e9:.3f}")
     return 0
 

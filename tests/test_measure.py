@@ -144,11 +144,12 @@ def test_density_command_fails_on_short_run(tmp_path):
 
 # Settling
 
-def integrating_phases(taus, steps, step=0.05e-9, reach=1.0, ripple=0.0):
+def integrating_phases(taus, steps, step=0.05e-9, reach=1.0, ripple=0.0, hold_shift=0.0):
     """Clocks of period T: P1D falling at n T + 124 ns, P2 rising at n T + 127 ns, P2D rising at n T + 130 ns,
     P2 falling at (n + 1) T, and x1 settling exponentially in each P2. Of each step, the share reach is
     reached by the end of P2, and the rest arrives in the next P1. The chopper phase flips at each clock
-    and moves x1 by ripple times its sign, as an OTA offset does."""
+    and moves x1 by ripple times its sign, as an OTA offset does. Outside P2, x1 also sits hold_shift higher,
+    as an offset that x1 shows differently in the two phases does."""
     count = len(taus)
     time = np.arange(0, (count + 1) * PERIOD, step)
     phase = time % PERIOD
@@ -167,6 +168,7 @@ def integrating_phases(taus, steps, step=0.05e-9, reach=1.0, ripple=0.0):
         level += jump
         x1[time >= end] = level
     x1 = x1 + ripple * np.where(chopper(time) > VDD / 2, 1.0, -1.0)
+    x1 = x1 + hold_shift * (p2 == 0)
     return time, p1d, p2d, p2, x1
 
 
@@ -203,7 +205,7 @@ def test_negative_step_settles_alike():
 def test_worst_phase_in_either_order():
     for taus in ([5e-9, 15e-9, 5e-9, 5e-9], [5e-9, 5e-9, 15e-9, 5e-9]):
         time, p1d, p2d, p2, x1 = integrating_phases(taus, UNTIED)
-        settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
+        settle, _, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
         assert settle == pytest.approx(15e-9 * np.log(200), rel=0.02)
 
 
@@ -288,15 +290,36 @@ def test_step_short_by_less_than_the_band_still_settles():
 def test_chopper_jump_is_not_settling():
     """An OTA offset of 0.2 mV flips with the chopper at each P1 and moves the held x1 by 0.4 mV."""
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, ripple=0.2e-3)
-    settle, _, _, jump = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
+    settle, _, _, jump, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
     assert jump == pytest.approx(0.4e-3, rel=0.01)
     assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
 
 
 def test_chopper_jump_does_not_hide_a_short_step():
     time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, reach=0.99, ripple=0.2e-3)
-    settle, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
+    settle, _, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
     assert settle > 110e-9
+
+
+def test_shift_in_every_hold_is_not_settling():
+    """x1 sits 0.2 mV higher in every P1 than at the end of P2, whatever the step, which is an offset."""
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, ripple=0.2e-3, hold_shift=0.2e-3)
+    settle, _, _, jump, shift = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
+    assert shift == pytest.approx(0.2e-3, rel=0.01)
+    assert jump == pytest.approx(0.4e-3, rel=0.01)
+    assert settle == pytest.approx(10e-9 * np.log(200), rel=0.02)
+
+
+def test_hold_shift_does_not_hide_a_short_step():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, UNTIED, reach=0.99, ripple=0.2e-3, hold_shift=0.2e-3)
+    settle, _, _, _, _ = settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
+    assert settle > 110e-9
+
+
+def test_steps_of_one_sign_fail():
+    time, p1d, p2d, p2, x1 = integrating_phases([10e-9] * 4, [30e-3] * 4, ripple=0.2e-3)
+    with pytest.raises(WaveformError, match="one sign only"):
+        settling.worst_case(time, x1, chopper(time), p1d, p2d, p2, VDD, 0, 5 * PERIOD, BAND, 5e-3)
 
 
 def test_steps_tied_to_the_chopper_fail():
