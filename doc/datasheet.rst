@@ -16,7 +16,8 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, from the schematic, or from the extracted layout of the
 first integrator (ota1 and switchcap1 extracted, every other block
 schematic). "Sign-off run" means ``signoff run signoff/seishuntmod.toml`` in
-the clean-clone CI run at commit 0f564c4. Noise figures are estimates from
+the clean-clone CI run at commit b14875b, except the kT/C and ota1
+thermal-noise rows, which are from the run at 0f564c4. Noise figures are estimates from
 ``.noise`` at the corner, because ngspice has no periodic noise analysis.
 
 Block diagram
@@ -225,6 +226,12 @@ Electrical characteristics
 Min, typ and max are over the three corners; typ is tt. Rows with a limit are
 rows of the specification or of this project, checked in every sign-off run.
 
+The figures come from the clean-clone sign-off run at b14875b unless the
+source names another run. In that run ngspice stopped with 'timestep too
+small' in the whole-modulator run at ff_hot, in ``integrator1_transition`` at
+ff_hot and in one ff_hot mismatch sample of the model bench, so those
+figures are missing and the rows stand as open items.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 9 9 9 11 10 18
@@ -237,12 +244,12 @@ rows of the specification or of this project, checked in every sign-off run.
      - Unit
      - Source
    * - SNDR in 5 kHz, −3 dBFS, offset removed
-     - 75.4
-     - 75.8
+     - 75.7
+     - 75.7
      - 76.6
      - ≥ 74
      - dB
-     - model, sign-off run
+     - model, sign-off run at b14875b
    * - SNDR with the charge per bit transition and the INN term
      - 75.1
      - 75.4
@@ -258,86 +265,100 @@ rows of the specification or of this project, checked in every sign-off run.
      - dB
      - model, ``make model-sweeps`` at 0f564c4
    * - Offset after calibration, 10 mismatch samples a corner (largest)
-     - 5.52
-     - 5.52
-     - 7.37
+     - 
+     - 
+     - 10.1
      - ≤ 60
      - µV
-     - model, sign-off run
+     - model, sign-off run at b14875b, one ff_hot sample stopped
    * - Offset before calibration, sigma over the samples
-     - 77.3
-     - 91.2
-     - 114.2
-     -
+     - 
+     - 
+     - 
+     - 
      - µV
-     - model, sign-off run
+     - not measured at b14875b (one sample stopped)
    * - Calibration error, no mismatch
-     - 3.65
-     - 3.65
-     - 4.46
+     - 3.56
+     - 3.56
+     - 4.39
      - ≤ 6
      - µV
      - extracted, ``integrator1_offset`` in the model bench
    * - Ones density at +15 mV, clocks 64 to 319
-     - 0.750
-     - 0.750
      - 0.754
+     - 0.754
+     - not measured
      - 0.73 to 0.77
-     -
-     - extracted, ``modulator_dc``
+     - 
+     - extracted, ``modulator_dc`` (ff_hot run stopped)
    * - Model against transistors, same clocks
      - 0.0000
-     - 0.0000
      - 0.0039
+     - not measured
      - ≤ 0.01
-     -
+     - 
      - model and extracted, ``modulator_dc``
    * - Supply current, clock running, reference excluded
-     - 157.4
-     - 215.7
-     - 300.8
+     - 158.2
+     - 217.0
+     - not measured
      - ≤ 220 at tt
      - µA
-     - extracted, ``modulator_dc``
-   * - First integrator settling to 0.5 %, full-scale step
-     - 61.3
-     - 75.9
-     - 93.8
+     - extracted, ``modulator_dc`` (ff_hot run stopped)
+   * - First integrator settling to 0.5 % of the DAC step, full-scale case
+     - 53.7
+     - 66.6
+     - 82.9
      - ≤ 100
      - ns
      - extracted, ``integrator1_step``
    * - ota1 DC gain
-     - 77.3
-     - 79.9
-     - 81.5
+     - 78.0
+     - 80.8
+     - 82.4
      - ≥ 60
      - dB
      - extracted, ``ota1_loop``
    * - ota1 phase margin, integrating / hold phase
-     - 85.2 / 59.4
-     - 86.0 / 61.7
-     - 86.4 / 61.7
+     - 81.5 / 58.3
+     - 82.5 / 60.0
+     - 82.8 / 60.4
      - ≥ 60 / ≥ 45
      - °
      - extracted, ``ota1_loop``
+   * - ota1 output common mode against VCMO, transient, worse chopper state
+     - −1.81
+     - −1.81
+     - 2.82
+     - ±10
+     - mV
+     - extracted, ``integrator1_offset``
+   * - Output swing where the DC gain halves, ota1 / ota2
+     - 183 / 627
+     - 290 / 655
+     - 354 / 656
+     - ≥ 75 / ≥ 400
+     - mV
+     - ``ota_swing``
    * - Charge per bit transition, input-referred
-     - 2.72
-     - 3.38
-     - 3.76
+     - 2.11
+     - 3.10
+     - not measured
      - ≤ 4
      - µV
-     - extracted, ``integrator1_transition``
+     - extracted, ``integrator1_transition`` (ff_hot run stopped)
    * - Shift of the calibration drift, ±30 mV across the shunt
-     - 4.40
-     - 5.35
-     - 5.54
+     - 4.88
+     - 5.93
+     - 5.93
      - ≤ 6
      - µV
      - extracted, ``integrator1_cal``
    * - Same with INN on ground (low-side connection)
-     - 0.61
-     - 1.49
-     - 1.49
+     - 0.46
+     - 0.46
+     - 3.54
      - ≤ 6
      - µV
      - extracted, ``integrator1_cal``
@@ -385,7 +406,7 @@ Layout
 
 The first integrator (ota1 and switchcap1) is drawn in common centroid by
 ``layout/integrator1.py``: the input pair and the 12 × 12 array of 0.66 pF
-MIM units with a full dummy ring. switchcap1 is 292.4 µm × 325.8 µm. DRC,
+MIM units with a full dummy ring. ota1 is 69.5 µm × 204.1 µm and switchcap1 292.4 µm × 325.8 µm. DRC,
 LVS and capacitance extraction pass in ``signoff/integrator1.toml``. The
 calibration logic goes through the kit's stock OpenROAD flow
 (``flow/run.sh``) on a die of 192.5 µm × 192.5 µm with 24.63 ns of setup

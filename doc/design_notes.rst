@@ -410,6 +410,21 @@ Every row stayed met. The worst figures over the four corners are:
      - 0.9960
      - ff_hot_lowv
 
+On the core with the 768 µm pair and the 30-unit tail, ``make crossings``
+(at b14875b, extracted first integrator, settling read with the shift
+between the phases taken off) met every row that it measured. The first
+integrator settles in 82.9 ns at ss_cold, 56.5 ns at ss_cold_bcs, 57.0 ns
+at ff_hot_lowv and 78.1 ns at ff_hot_wcs (full-scale case). ota1 swings
+173.2 mV at ff_hot_lowv against the 75 mV row, and ota2 433.0 mV against
+400 mV. ota1's hold-phase margin is 59.4° at worst (ff_hot_lowv) and its
+DC gain 65.7 dB at ff_hot_lowv. ``ota1_loop`` at ss_cold_bcs gave no
+figures, because its operating point failed every stepping method in the
+first chopper state. Run by hand with pivrel = 0.05 instead of 0.1, the
+first state solved (81.9 dB, 80.7° and 56.5°) but not the second within
+10 minutes, and gmin = 1e-14 S or
+1e-16 S or pivrel = 0.3 did not solve within 10 minutes. The case stands in
+``signoff/pending``.
+
 Switch on-resistance
 --------------------
 
@@ -668,8 +683,20 @@ Speed for the absolute band
    ss_cold, and tail current buys about twice the settling of the same
    current in the PMOS sources. The design takes the last row. Its 10.6 µA
    come from ota2, whose current was halved (see Second OTA), and the
-   supply current at tt is about 217 µA. The bottom-plate straps of the
+   supply current at tt is 217.0 µA (``modulator_dc`` in the clean-clone
+   CI run at b14875b). The bottom-plate straps of the
    first run were 0.5 µm wide, and 0.2 µm cut 74 fF from each output.
+
+Time step too small at ff_hot with the faster ota1
+   In the clean-clone CI run at b14875b, three ff_hot transients stopped
+   with 'timestep too small' on the supply node: the whole-modulator run of
+   ``modulator_dc`` 14.25 µs in, ``integrator1_transition`` 5.01 µs in, and
+   the offset run of mismatch sample 3 in the model bench 0.26 µs in. The
+   same benches ran at ff_hot on the landing's ota1, and ``integrator1_step``,
+   ``integrator1_offset`` and ``integrator1_cal`` run at ff_hot on this one,
+   so the 768 µm pair and the 30-unit tail are the likely trigger. The cause
+   is not yet found, no step set-up was tried on these runs, and the rows
+   that they feed stand in ``signoff/pending``.
 
 First integrator layout
 -----------------------
@@ -778,6 +805,21 @@ Calibration rows at −0.1 V on the drawn core
    but the shift with ±30 mV on the shunt went from 7.46 µV to 8.90 µV and
    with the low-side connection from 9.23 µV to 13.5 µV, so the stacked
    ties were not adopted. The case stands in ``signoff/pending``.
+
+Both ends on the faster core
+   ``make common-mode`` on the core with the 768 µm pair and the 30-unit
+   tail (b14875b, extracted) settles within 83.6 ns at every corner and
+   both ends. At −0.1 V the shift of the calibration drift with ±30 mV on
+   the shunt is 6.65 µV, 5.01 µV and 13.6 µV (tt, ss_cold, ff_hot), and
+   with the low-side connection 11.7 µV, 11.0 µV and 21.9 µV, worse than on
+   the landing's core. At 0.1 V they are 4.5 µV to 5.8 µV and 2.5 µV to
+   4.4 µV. The calibration error is 3.5 µV to 4.9 µV except 6.19 µV at
+   ff_hot and 0.1 V. ota1's output common mode in the transient stands
+   17.6 mV, 15.7 mV and 21.6 mV above VCMO at −0.1 V and 15.5 mV, 11.7 mV
+   and 16.4 mV below it at 0.1 V, likely because the OTA inputs move with
+   the input common mode when the plates return to VSS, which no run has
+   isolated yet. These stand in
+   ``signoff/pending``.
 
 Open switches below VSS
    A junction does not explain the rows. ``switch_leak`` at ff_hot (an

@@ -18,74 +18,80 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 0f564c4 (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`.
+The figures below come from the clean-clone run of `.ci/run` at commit b14875b (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`. That run ended with four rows unmeasured at ff_hot, where ngspice stopped with 'timestep too small' (the whole-modulator run of `modulator_dc`, `integrator1_transition`, and the offset run of one mismatch sample in the model bench). They stand in `signoff/pending`, which the run at b14875b did not yet list, so its verdict was not SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ota1 DC gain (ota1_loop) | ≥ 60 dB | 79.9 | 81.5 | 77.3 | met |
-| ota1 phase margin, integrating phase | ≥ 60° | 86.0 | 86.4 | 85.2 | met |
-| ota1 phase margin, hold phase | ≥ 45° | 61.7 | 61.2 | 59.4 | met |
-| ota1 common-mode loop margin | ≥ 45° | 88.8 | 87.1 | 89.3 | met |
-| ota1 output common mode against VCMO (project row) | ±10 mV | 0.80 | 0.47 | 0.61 | met |
-| First integrator settling to 0.5 % (integrator1_step) | ≤ 100 ns | 75.9 | 93.8 | 61.3 | met |
-| ota2 phase margin, integrating phase (ota2_loop) | ≥ 60° | 84.0 | 84.7 | 82.9 | met |
-| ota2 phase margin, hold phase | ≥ 45° | 87.6 | 92.2 | 85.3 | met |
-| ota2 common-mode loop margin | ≥ 45° | 86.0 | 86.2 | 86.1 | met |
-| Bias start-up, 1 µs ramp (bias_startup) | ≤ 10 µs | 0.64 | 0.71 | 0.39 | met |
-| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.750 | 0.750 | 0.754 | met |
-| Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 215.7 | | | met |
-| Model against transistors, ones density (modulator_dc) | ≤ 0.01 | 0.0000 | 0.0000 | 0.0039 | met |
-| SNDR in 5 kHz, −3 dBFS, offset removed (model) | ≥ 74 dB | 75.8 | 76.6 | 75.4 | met |
-| SNDR at tt, stretch (model) | ≥ 80 dB | 75.8 | | | missed, stretch |
-| Offset after calibration, largest of 10 mismatch samples (model) | ≤ 60 µV | 5.52 | 7.36 | 7.37 | met, and the 20 µV stretch |
-| Offset before calibration, sigma of 10 samples (model) | reported | 91.2 | 77.3 | 114.2 | |
-| Calibration error, input shorted (integrator1_offset in the model bench, project row) | ≤ 6 µV | 3.65 | 3.84 | 4.46 | met |
-| Charge per bit transition (integrator1_transition, project row) | ≤ 4 µV | 3.38 | 2.72 | 3.76 | met |
-| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 5.35 | 4.40 | 5.54 | met |
-| Same with INN on ground (low-side connection, project row) | ≤ 6 µV | 1.49 | 0.61 | 0.83 | met |
+| ota1 DC gain (ota1_loop) | ≥ 60 dB | 80.8 | 82.4 | 78.0 | met |
+| ota1 phase margin, integrating phase | ≥ 60° | 82.5 | 82.8 | 81.5 | met |
+| ota1 phase margin, hold phase | ≥ 45° | 60.0 | 60.4 | 58.3 | met |
+| ota1 common-mode loop margin | ≥ 45° | 90.4 | 89.9 | 90.5 | met |
+| ota1 output common mode against VCMO in the first-integrator transient, worse chopper state (project row) | ±10 mV | −1.81 | 2.46 | 2.82 | met |
+| ota1 output swing, gain down by half (ota_swing, project row) | ≥ 75 mV | 290.3 | 353.5 | 183.1 | met |
+| ota2 output swing (project row) | ≥ 400 mV | 655.4 | 643.9 | 627.3 | met |
+| First integrator settling to 0.5 % of the DAC step (integrator1_step) | ≤ 100 ns | 66.6 | 82.9 | 53.7 | met |
+| ota2 phase margin, integrating phase (ota2_loop) | ≥ 60° | 85.3 | 85.8 | 84.5 | met |
+| ota2 phase margin, hold phase | ≥ 45° | 87.1 | 90.6 | 85.6 | met |
+| ota2 common-mode loop margin | ≥ 45° | 82.9 | 83.4 | 82.9 | met |
+| Bias start-up, 1 µs ramp (bias_startup) | ≤ 10 µs | 0 to 0.71 over the corners and ramps | | | met |
+| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.754 | 0.754 | not measured | pending |
+| Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 217.0 | | | met |
+| Model against transistors, ones density (modulator_dc) | ≤ 0.01 | 0.0039 | 0.0000 | not measured | pending |
+| SNDR in 5 kHz, −3 dBFS, offset removed (model) | ≥ 74 dB | 75.7 | 76.6 | 76.0 | met |
+| SNDR at tt, stretch (model) | ≥ 80 dB | 75.7 | | | missed, stretch |
+| Offset after calibration, largest of the 29 mismatch samples that ran (model) | ≤ 60 µV | 10.1 at ff_hot, sample 3 at ff_hot not measured | | | pending |
+| Calibration error, input shorted (integrator1_offset in the model bench, project row) | ≤ 6 µV | 3.56 | 3.75 | 4.39 | met |
+| Charge per bit transition (integrator1_transition, project row) | ≤ 4 µV | 3.10 | 2.11 | not measured | pending |
+| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 5.93 | 4.88 | 5.87 | met |
+| Same with INN on ground (low-side connection, project row) | ≤ 6 µV | 0.46 | 1.24 | 3.54 | met |
 | Logic testbench failures (logic_bench) | 0 | 0 | | | met |
 | Outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | met |
 | Flow setup slack, slow and fast corners, 5 % derate (flow) | ≥ 0 ns | 24.63 | | | met |
 | Flow hold slack | ≥ 0 ns | 0.098 | | | met |
 | Routing DRC and antenna violations | 0 | 0 | | | met |
 
-In 10 fixed-seed mismatch samples at tt, the calibration error lies between 3.09 µV and 4.36 µV (at most 15 µV), and ota1's output common mode and its common-mode loop margin hold their rows. The offset before calibration reaches 291 µV over the 30 samples, with a mean near 90 µV that comes mostly from 0.53 fF of wiring between the INN-side top plate and P1DB in the drawn switchcap1. At +15 mV the transistors give 192 ones in 256 at tt and ss_cold and 193 at ff_hot, and the model, started from the transistors' state at clock 64, gives 192 at each corner. The supply current at ss_cold and ff_hot is 157.4 µA and 300.8 µA, because IB1 follows the bias core. The planted faults are caught: `startup_disconnected` by `bias_startup`, `cs1_eight_units` (C_S1 drawn with 8 units a side) by the `sndr` row, `logic_word_sign` by `logic_bench`, and `cs1_unit_on_ci1` by LVS in `signoff/integrator1.toml`.
+In 10 fixed-seed mismatch samples at tt, the calibration error lies between 1.82 µV and 4.16 µV (at most 15 µV), ota1's output common mode between −5.71 mV and 6.29 mV, and its common-mode loop margin at 90.4° or more. The supply current at ss_cold is 158.2 µA, because IB1 follows the bias core. The shift of the calibration drift with ±30 mV on the shunt reads 5.93 µV at tt, close to its 6 µV.
 
-The layout moved these figures from the schematic (runs named in `doc/design_notes.rst`, schematic without wire loads on ota1 and switchcap1):
+The layout moved these figures from the schematic. Both columns come from `integrator1_step` and `integrator1_offset` at b14875b, with ota1 and switchcap1 from their schematics (`-D ota1_reduced= -D switchcap1_reduced=`, no wire loads) or from the extracted layout. Settling is the full-scale case and then the zero-input case, against 0.5 % of the DAC step, and the output common mode is read against VCMO at the hold instants of every clock, as the lowest and highest value with CH low and with CH high.
 
 | Figure | Schematic, tt / ss_cold / ff_hot | Extracted, tt / ss_cold / ff_hot |
 |---|---|---|
-| First integrator settling | ss_cold 80.6 ns | 75.9 / 93.8 / 61.3 ns |
-| Calibration error | 0.75 / 1.76 / 2.98 µV | 3.65 / 3.84 / 4.46 µV |
-| Shift of the calibration drift, ±30 mV | 0.58 / 1.45 / 0.55 µV | 5.35 / 4.40 / 5.54 µV |
-| Charge per bit transition | 1.6 / 2.4 / 1.3 µV | 3.38 / 2.72 / 3.76 µV |
+| First integrator settling, full scale | 65.6 / 81.1 / 53.1 ns | 66.6 / 82.9 / 53.7 ns |
+| First integrator settling, zero input | 57.5 / 70.2 / 46.7 ns | 58.1 / 71.2 / 47.2 ns |
+| Shift of x1 between the phases, taken off | 98 / 66 / 136 µV | 98 / 66 / 132 µV |
+| Output common mode, CH low | −0.6 to 1.6 / 1.0 to 2.3 / 2.0 to 4.0 mV | −0.7 to 1.3 / 1.4 to 2.5 / 0.8 to 2.8 mV |
+| Output common mode, CH high | −1.8 to 0.9 / 0.0 to 1.5 / 0.8 to 3.1 mV | −1.8 to 0.6 / 0.4 to 1.6 / −0.5 to 1.9 mV |
+| Chopper term of x1's drift, normal mode | −1.09 / 1.07 / −5.67 µV | 0.04 / 2.34 / −5.29 µV |
+| Chopper term of x1's drift, calibration | −8.97 / −2.40 / −16.14 µV | −8.45 / −3.63 / −13.22 µV |
+| Calibration error | 0.58 / 3.35 / 3.38 µV | 3.56 / 3.75 / 4.39 µV |
 
-`make common-mode` on the extracted first integrator misses the two calibration-shift rows at an input common mode of −0.1 V (up to 11.9 µV and 14.2 µV at ff_hot), which stands in `signoff/pending`. `make crossings` meets every row at the four crossing corners on the drawn core.
+`make common-mode` at b14875b settles within 83.6 ns at both ends of the input common-mode range, but misses the two calibration-shift rows at −0.1 V (up to 13.6 µV and 21.9 µV at ff_hot), puts ota1's output common mode up to 21.6 mV from VCMO at the ends of the range, and gives 6.19 µV of calibration error at ff_hot and 0.1 V, all of which stand in `signoff/pending`. `make crossings` at b14875b meets every row that it measures at the four crossing corners, and `ota1_loop` at ss_cold_bcs gives no figures because its operating point fails (`signoff/pending`).
 
-The supply current split below comes from each block's own testbench at tt on the first cut, before the ota1 tail grew from 24 to 28 units, so ota1's share is now larger (182.4 µA in `ota1_loop`).
+The supply current split below comes from each block's own testbench at tt. The ota1 and ota2 figures are those of this design (`ota1_loop` and `ota2_loop` at b14875b), the others those of the first cut.
 
 | Block | µA at tt | Testbench |
 |---|---|---|
-| ota1 (first cut) | 161.7 | ota1_loop |
-| ota2 | 20.5 | ota2_loop |
+| ota1 | 193.0 | ota1_loop |
+| ota2 | 11.3 | ota2_loop |
 | clock generator with its estimated loads | 16.9 | clockgen_phases |
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-The clean-clone run of `.ci/run` at commit 0f564c4 (empty HOME, 8 cores) took 60 minutes of wall time (3,621 s) and 325 CPU minutes (user and system time of the whole run, from `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. A 2-core machine would need about 160 minutes, beyond the 120 minutes at which CI is stopped. It ended SIGNOFF PASS for integrator1 and for seishuntmod. An earlier run of the same benches on another machine of this kind gave the same figures in 239 CPU minutes and 44 minutes of wall time, so the CPU time varies by about a third from machine to machine. ngspice's analysis time per bench in the run at 0f564c4, in CPU seconds (8 benches shared the 8 cores for most of the run):
+The clean-clone run of `.ci/run` at commit b14875b (empty HOME, 8 cores, other simulations sharing the machine for its first 10 minutes) took 65 minutes of wall time (3,883 s) and 293.6 CPU minutes (user and system time of the whole run, from GNU `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. It ended SIGNOFF PASS for integrator1 and SIGNOFF FAIL for seishuntmod, because of the four rows that ngspice left unmeasured at ff_hot and the planted fault `cs1_eight_units`, whose model run at ff_hot stopped the same way; all five now stand in `signoff/pending`. The whole-modulator run at ff_hot stopped after 718 s, so the CPU time of a run that completes would be about 40 minutes higher. ngspice's analysis time per bench in that run, in CPU seconds:
 
 | Bench | tt | ss_cold | ff_hot | 30 mismatch samples (10 a corner) | CPU minutes |
 |---|---|---|---|---|---|
-| modulator_dc (whole modulator, block runs, model) | 3,034 | 3,044 | 3,136 | | 153.6 |
-| model (block runs and model) | 163 | 169 | 163 | 4,917 | 90.2 |
-| integrator1_transition | 369 | 349 | 336 | | 17.6 |
-| ota1_loop (seishuntmod, 10 samples at tt) | 23 | 28 | 3 | 721 | 12.9 |
-| integrator1_cal | 204 | 213 | 216 | | 10.6 |
-| integrator1_step | 178 | 170 | 169 | | 8.6 |
-| planted faults (three in seishuntmod) | | | | | 8.0 |
-| ota1_loop (integrator1), ota2_loop, bias_startup | 26 | 36 | 16 | | 1.3 |
+| modulator_dc (whole modulator, block runs, model) | 3,328 | 3,248 | 718 (stopped) | | 121.6 |
+| model (block runs and model) | 157 | 250 | 335 | 6,087 | 113.8 |
+| integrator1_transition | 390 | 384 | 281 (stopped) | | 17.6 |
+| ota1_loop (seishuntmod, 10 samples at tt) | 114 | 25 | 3 | 622 | 12.7 |
+| integrator1_cal | 236 | 260 | 259 | | 12.6 |
+| integrator1_step | 162 | 162 | 250 | | 9.6 |
+| ota_swing | 15 | 15 | 17 | | 0.8 |
+| ota2_loop, bias_startup | 8 | 9 | 6 | | 0.4 |
 
-Of a model run's 164 s, 148 s on average go to the first integrator's offset run (`benches/integrator1_offset.sp`), 14 s to the comparator's ramp and 2 s to the OTA decks; the Verilator model takes under a second. Of modulator_dc's 3,034 s at tt, the whole-modulator transient takes 2,864 s. The flow takes about 90 s of wall time and about 100 CPU s, the logic testbench and reset test a few seconds.
+The planted faults took 343 s of wall time.
+The split inside a model run and inside modulator_dc was last measured at 0f564c4, where the first integrator's offset run took 148 s of a 164 s model run and the whole-modulator transient 2,864 s of modulator_dc's 3,034 s at tt. The flow takes about 90 s of wall time and about 100 CPU s, the logic testbench and reset test a few seconds.
 
 ## Blocks
 
@@ -94,9 +100,9 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file.
 | Block | File | Function |
 |---|---|---|
 | bias | circuits/bias.sp | weak-inversion beta multiplier with start-up, IB1 = 5 µA, IB2 = 1 µA, rppd divider for VCMI, VCMO, VCMC |
-| ota1 | circuits/ota1.sp | chopped, fully differential PMOS-input folded cascode with switched-capacitor CMFB, 140 µA tail, drawn |
+| ota1 | circuits/ota1.sp | chopped, fully differential PMOS-input folded cascode with switched-capacitor CMFB, 768 µm / 0.3 µm input pair, 150 µA tail, drawn |
 | switchcap1 | circuits/switchcap1.sp | C_S1 = C_I1 = 13.2 pF, C_D1 = 1.32 pF in a 12 × 12 common-centroid array, input T-switches whose calibration tie replicates the INN half, drawn |
-| ota2 | circuits/ota2.sp | plain folded cascode with switched-capacitor CMFB |
+| ota2 | circuits/ota2.sp | plain folded cascode with switched-capacitor CMFB, 6 µA tail, cascode bias from a replica on an rppd resistor |
 | switchcap2 | circuits/switchcap2.sp | C_S2 = C_I2 = 0.5 pF and switches |
 | summer | circuits/summer.sp | passive summer, 250 : 500 : 250 fF, reset to VCMC |
 | comparator | circuits/comparator.sp | NMOS-input StrongARM, NAND SR latch, DOUT buffer |
