@@ -695,8 +695,13 @@ Time step too small at ff_hot with the faster ota1
    same benches ran at ff_hot on the landing's ota1, and ``integrator1_step``,
    ``integrator1_offset`` and ``integrator1_cal`` run at ff_hot on this one,
    so the 768 µm pair and the 30-unit tail are the likely trigger. The cause
-   is not yet found, no step set-up was tried on these runs, and the rows
-   that they feed stand in ``signoff/pending``.
+   is not yet found. By hand, the offset deck of sample 3 completed with a
+   relative tolerance of 5e-5 instead of 1e-4 (181 s of analysis), where
+   gmin = 1e-15 S and maxord = 2 stopped at the same instant, and
+   ``integrator1_transition`` at ff_hot completed with 5e-5 in 571 s and gave
+   2.60 µV. The tighter tolerance has no convergence table yet and was not
+   tried on the whole modulator, so it is not adopted, and the rows that
+   these runs feed stand in ``signoff/pending``.
 
 First integrator layout
 -----------------------
