@@ -57,7 +57,8 @@ def settle_time(time, signal, before, begin, end, after, band, ripple=0.0):
     The step runs from the value held before the phase to the value held in the next P1, because the DAC
     edge at begin also kicks the output through C_I1, and because an error still present when P2 ends is
     integrated. A phase that ends outside the band reads the whole phase, up to GUARD before end.
-    The chopper's own jump in the next P1, ripple, is taken off the held value.
+    The part of the jump into the next P1 that is not settling, ripple (see chopper_ripple), is taken
+    off the held value.
     """
     initial = value_at(time, signal, before)
     final = value_at(time, signal, after) - ripple
@@ -101,7 +102,7 @@ def chopper_ripple(time, signal, chopper, vdd, found):
 
 
 def held_steps(time, signal, found, ripples):
-    """Step of each phase from hold to hold, less the chopper's jump."""
+    """Step of each phase from hold to hold, less the part of the jump that is not settling."""
     return [value_at(time, signal, after) - ripple - value_at(time, signal, before)
             for (before, _, _, after), ripple in zip(found, ripples)]
 
