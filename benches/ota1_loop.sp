@@ -11,15 +11,20 @@
 * supply
 vsup vdd 0 {vdd}
 
-* static phases and chopper through the driver resistance
+* static phases and chopper
 vhi hisrc 0 {vdd}
 vlo losrc 0 0
-rhi hisrc hi 100
-rlo losrc lo 100
 vch chsrc 0 {vdd*chs}
 vchb chbsrc 0 {vdd*(1-chs)}
-rch chsrc ch 100
-rchb chbsrc chb 100
+
+* Give each OTA copy its own driver resistors, because copies on shared phase nets disturb one
+* another, in the AC runs and in the Newton steps of the operating point.
+.subckt drivers HISRC LOSRC CHSRC CHBSRC HI LO CH CHB
+rhi HISRC HI 100
+rlo LOSRC LO 100
+rch CHSRC CH 100
+rchb CHBSRC CHB 100
+.ends drivers
 
 * Each OTA gets its own bias block, because two diodes on one IB1 pin would split its current.
 * Differential loops use Tian's method at the output pins: copies ending in v carry the voltage
@@ -105,7 +110,8 @@ lcm cm CMFB 1G
 * integrating phase, voltage injection
 xbiasiv vdd ib1iv vcmiiv vcmoiv vcmciv ota1bias
 vddiv vdd vddiv 0
-xotaiv xpiv xniv outpiv outniv ib1iv vcmoiv ch chb lo hi hi lo vddiv 0 ota1
+xdrviv hisrc losrc chsrc chbsrc hiiv loiv chiv chbiv drivers
+xotaiv xpiv xniv outpiv outniv ib1iv vcmoiv chiv chbiv loiv hiiv hiiv loiv vddiv 0 ota1
 xdciv xpiv xniv outpiv outniv vcmiiv vcmoiv xotaiv.cmfb xotaiv.vbn dcpaths
 vzpiv npiv outpiv dc 0 ac 1
 vzniv nniv outniv dc 0 ac 1 180
@@ -113,7 +119,8 @@ xnetiv xpiv xniv npiv nniv intnet
 
 * integrating phase, current injection
 xbiasic vdd ib1ic vcmiic vcmoic vcmcic ota1bias
-xotaic xpic xnic outpic outnic ib1ic vcmoic ch chb lo hi hi lo vdd 0 ota1
+xdrvic hisrc losrc chsrc chbsrc hiic loic chic chbic drivers
+xotaic xpic xnic outpic outnic ib1ic vcmoic chic chbic loic hiic hiic loic vdd 0 ota1
 xdcic xpic xnic outpic outnic vcmiic vcmoic xotaic.cmfb xotaic.vbn dcpaths
 vzpic npic outpic dc 0
 vznic nnic outnic dc 0
@@ -123,7 +130,8 @@ xnetic xpic xnic npic nnic intnet
 
 * hold phase, voltage injection
 xbiashv vdd ib1hv vcmihv vcmohv vcmchv ota1bias
-xotahv xphv xnhv outphv outnhv ib1hv vcmohv ch chb hi lo lo hi vdd 0 ota1
+xdrvhv hisrc losrc chsrc chbsrc hihv lohv chhv chbhv drivers
+xotahv xphv xnhv outphv outnhv ib1hv vcmohv chhv chbhv hihv lohv lohv hihv vdd 0 ota1
 xdchv xphv xnhv outphv outnhv vcmihv vcmohv xotahv.cmfb xotahv.vbn dcpaths
 vzphv nphv outphv dc 0 ac 1
 vznhv nnhv outnhv dc 0 ac 1 180
@@ -131,7 +139,8 @@ xnethv xphv xnhv nphv nnhv vcmihv vcmohv vcmchv hisrc losrc vdd holdnet
 
 * hold phase, current injection
 xbiashc vdd ib1hc vcmihc vcmohc vcmchc ota1bias
-xotahc xphc xnhc outphc outnhc ib1hc vcmohc ch chb hi lo lo hi vdd 0 ota1
+xdrvhc hisrc losrc chsrc chbsrc hihc lohc chhc chbhc drivers
+xotahc xphc xnhc outphc outnhc ib1hc vcmohc chhc chbhc hihc lohc lohc hihc vdd 0 ota1
 xdchc xphc xnhc outphc outnhc vcmihc vcmohc xotahc.cmfb xotahc.vbn dcpaths
 vzphc nphc outphc dc 0
 vznhc nnhc outnhc dc 0
@@ -144,13 +153,15 @@ xnethc xphc xnhc nphc nnhc vcmihc vcmohc vcmchc hisrc losrc vdd holdnet
 
 * common-mode loop, integrating phase
 xbiasci vdd ib1ci vcmici vcmoci vcmcci ota1bias
-xotaci xpci xnci outpci outnci ib1ci vcmoci ch chb lo hi hi lo vdd 0 ota1
+xdrvci hisrc losrc chsrc chbsrc hici loci chci chbci drivers
+xotaci xpci xnci outpci outnci ib1ci vcmoci chci chbci loci hici hici loci vdd 0 ota1
 xdcci xpci xnci outpci outnci vcmici vcmoci xotaci.cmfb xotaci.vbn dcpaths
 ccmci xotaci.cmfb injci 1
 vinjci injci 0 dc 0 ac 1
 xnetci xpci xnci outpci outnci intnet
 xbiascr vdd ib1cr vcmicr vcmocr vcmccr ota1bias
-xotacr vcmicr vcmicr outpcr outncr ib1cr vcmocr ch chb lo hi hi lo vdd 0 ota1
+xdrvcr hisrc losrc chsrc chbsrc hicr locr chcr chbcr drivers
+xotacr vcmicr vcmicr outpcr outncr ib1cr vcmocr chcr chbcr locr hicr hicr locr vdd 0 ota1
 ecpcr outpcr 0 outpci 0 1
 ecncr outncr 0 outnci 0 1
 bsrvcr srvcr 0 v = v(xotacr.vbn) + 0.5*(v(outpci)+v(outnci)) - v(vcmocr)
@@ -158,13 +169,15 @@ lsrvcr srvcr xotacr.cmfb 1G
 
 * common-mode loop, hold phase
 xbiasch vdd ib1ch vcmich vcmoch vcmcch ota1bias
-xotach xpch xnch outpch outnch ib1ch vcmoch ch chb hi lo lo hi vdd 0 ota1
+xdrvch hisrc losrc chsrc chbsrc hich loch chch chbch drivers
+xotach xpch xnch outpch outnch ib1ch vcmoch chch chbch hich loch loch hich vdd 0 ota1
 xdcch xpch xnch outpch outnch vcmich vcmoch xotach.cmfb xotach.vbn dcpaths
 ccmch xotach.cmfb injch 1
 vinjch injch 0 dc 0 ac 1
 xnetch xpch xnch outpch outnch vcmich vcmoch vcmcch hisrc losrc vdd holdnet
 xbiashr vdd ib1hr vcmihr vcmohr vcmchr ota1bias
-xotahr vcmihr vcmihr outphr outnhr ib1hr vcmohr ch chb hi lo lo hi vdd 0 ota1
+xdrvhr hisrc losrc chsrc chbsrc hihr lohr chhr chbhr drivers
+xotahr vcmihr vcmihr outphr outnhr ib1hr vcmohr chhr chbhr hihr lohr lohr hihr vdd 0 ota1
 ecphr outphr 0 outpch 0 1
 ecnhr outnhr 0 outnch 0 1
 bsrvhr srvhr 0 v = v(xotahr.vbn) + 0.5*(v(outpch)+v(outnch)) - v(vcmohr)

@@ -406,7 +406,7 @@ Layout
 
 The first integrator (ota1 and switchcap1) is drawn in common centroid by
 ``layout/integrator1.py``: the input pair and the 12 × 12 array of 0.66 pF
-MIM units with a full dummy ring. ota1 is 69.5 µm × 204.1 µm and switchcap1 292.4 µm × 325.8 µm. DRC,
+MIM units with a full dummy ring. ota1 is 70.4 µm × 204.1 µm and switchcap1 292.4 µm × 325.8 µm. DRC,
 LVS and capacitance extraction pass in ``signoff/integrator1.toml``. The
 calibration logic goes through the kit's stock OpenROAD flow
 (``flow/run.sh``) on a die of 192.5 µm × 192.5 µm with 24.63 ns of setup

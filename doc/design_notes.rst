@@ -99,6 +99,20 @@ Operating point with the 768 µm pair
    pivrel = 0.1 solves both states at ss_cold, tt and ff_hot and in the ten
    mismatch samples at tt, one of which still needs source stepping.
 
+Copies of ota1 on shared phase nets
+   The eight OTA copies of the loop testbench shared one set of 100 Ω
+   phase and chopper drivers. After the sink rows were split around
+   substrate ties, the second chopper state at ss_cold failed every
+   stepping method, with ngspice naming the shared node hi. Every copy
+   solved alone, and the hold-phase common-mode pair solved once its
+   replica had drivers of its own, so the copies were disturbing one
+   another through the shared drivers during the Newton steps. Each copy
+   now has its own drivers from the ideal sources. This also removes a
+   coupling between copies in the AC runs: the hold-phase margin at
+   ss_cold with CH high moved from 59.8° to 60.9° (``ota1_loop``,
+   extracted ota1). Both states then solve by dynamic gmin stepping at
+   tt, ss_cold, ff_hot and in the ten mismatch samples at tt.
+
 Output common mode stepping with the chopper
    In the first-integrator transient on the drawn core, ota1's output common
    mode stood 41 mV to 50 mV below VCMO in one chopper state and 29 mV to
@@ -705,6 +719,14 @@ Time step too small at ff_hot with the faster ota1
 
 First integrator layout
 -----------------------
+
+Substrate ties in the sink rows
+   Each of the four rows of sink fingers (xmna and xmnb, 2.5 µm / 2 µm) is
+   split around a ptap1 in its middle, and each half holds its own ABBA or
+   BAAB group with a dummy at both ends. With ties only at the row ends,
+   the middle of the two lowest rows lay more than 20 µm from a substrate
+   tie, against LU.b, which asks this of every part of the N+ Activ. The
+   split widens ota1 from 69.5 µm to 70.4 µm.
 
 Fingers simulated one by one
    Magic's netlist of the drawn cells lists every finger as a device of its

@@ -562,8 +562,12 @@ def ota1(layout, kit):
     block = Block(layout, kit, "ota1", devices, OTA1_RES, OTA1_PORTS, OTA1_CAP)
 
     # Place the sinks, the cascodes with both choppers, and the input pair, all mirrored about x = 0
+    # Split each sink row around a substrate tap, so that the middle of the row still meets LU.b.
+    # Each half is its own ABBA or BAAB with end dummies.
     for row in range(4):
-        block.plan(Row("n", [centroid("xmna", "xmnb", 4, row, devices)]))
+        inner = centroid("xmna", "xmnb", 4, row, devices)[1:-1]
+        half = len(inner) // 2
+        block.plan(Row("n", [["~"] + inner[:half] + ["~"], "tap", ["~"] + inner[half:] + ["~"]]))
     block.plan(Row("n", [fingers("xmc1a", devices), ["xmk4", "xmk1", "xmk3", "xmk2"], fingers("xmc1b", devices)]))
     block.plan(Row("n", [fingers("xmc2a", devices), ["xmi1", "xmi1", "xmi4", "xmi4"],
                          ["xmi3", "xmi3", "xmi2", "xmi2"], fingers("xmc2b", devices)]))
