@@ -16,7 +16,7 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, from the schematic, or from the extracted layout of the
 first integrator (ota1 and switchcap1 extracted, every other block
 schematic). "Sign-off run" means ``signoff run signoff/seishuntmod.toml`` in
-the clean-clone CI run at commit b14875b, except the kT/C and ota1
+the clean-clone CI run at commit e8056ec, except the kT/C and ota1
 thermal-noise rows, which are from the run at 0f564c4. Noise figures are estimates from
 ``.noise`` at the corner, because ngspice has no periodic noise analysis.
 
@@ -212,11 +212,11 @@ windows without end. Times count rising CLK edges after the release.
 
 A count step is FS/2^14 = 1.83 µV of input, and a 2^14-clock count is always
 even. The count reads (input − offset) × 2^14 / DAC step, where the DAC step
-is 30.15 mV to 30.18 mV over the corners (model parameter from the
+is 30.14 mV to 30.16 mV over the corners (model parameter from the
 ``integrator1_offset`` run, extracted). Keep the shunt current at its
 calibration value (ideally zero) while CAL is high: the calibration stores the
-offset at the common mode of INN, and the offset moves by 0.22 µV, 0.25 µV and
-0.32 µV per mV of INN at tt, ss_cold and ff_hot (``cm_per_mv_cal_uv`` of
+offset at the common mode of INN, and the offset moves by 0.25 µV, 0.23 µV and
+0.36 µV per mV of INN at tt, ss_cold and ff_hot (``cm_per_mv_cal_uv`` of
 ``integrator1_cal``, extracted, input common mode 0). With the low-side
 connection INN stays on ground and this term does not appear.
 
@@ -226,11 +226,10 @@ Electrical characteristics
 Min, typ and max are over the three corners; typ is tt. Rows with a limit are
 rows of the specification or of this project, checked in every sign-off run.
 
-The figures come from the clean-clone sign-off run at b14875b unless the
+The figures come from the clean-clone sign-off run at e8056ec unless the
 source names another run. In that run ngspice stopped with 'timestep too
-small' in the whole-modulator run at ff_hot, in ``integrator1_transition`` at
-ff_hot and in one ff_hot mismatch sample of the model bench, so those
-figures are missing and the rows stand as open items.
+small' in the whole-modulator run at ff_hot, so its figures are missing and
+its rows stand as open items.
 
 .. list-table::
    :header-rows: 1
@@ -246,10 +245,10 @@ figures are missing and the rows stand as open items.
    * - SNDR in 5 kHz, −3 dBFS, offset removed
      - 75.7
      - 75.7
-     - 76.6
+     - 76.7
      - ≥ 74
      - dB
-     - model, sign-off run at b14875b
+     - model, sign-off run
    * - SNDR with the charge per bit transition and the INN term
      - 75.1
      - 75.4
@@ -267,34 +266,34 @@ figures are missing and the rows stand as open items.
    * - Offset after calibration, 10 mismatch samples a corner (largest)
      - 
      - 
-     - 10.1
+     - 6.44
      - ≤ 60
      - µV
-     - model, sign-off run at b14875b, one ff_hot sample stopped
+     - model, sign-off run
    * - Offset before calibration, sigma over the samples
-     - 
-     - 
-     - 
+     - 94.5
+     - 110.6
+     - 137.6
      - 
      - µV
-     - not measured at b14875b (one sample stopped)
+     - model, sign-off run
    * - Calibration error, no mismatch
-     - 3.56
-     - 3.56
-     - 4.39
+     - 2.73
+     - 2.73
+     - 5.06
      - ≤ 6
      - µV
      - extracted, ``integrator1_offset`` in the model bench
    * - Ones density at +15 mV, clocks 64 to 319
-     - 0.754
-     - 0.754
+     - 0.750
+     - 0.750
      - not measured
      - 0.73 to 0.77
      - 
      - extracted, ``modulator_dc`` (ff_hot run stopped)
    * - Model against transistors, same clocks
      - 0.0000
-     - 0.0039
+     - 0.0000
      - not measured
      - ≤ 0.01
      - 
@@ -307,9 +306,9 @@ figures are missing and the rows stand as open items.
      - µA
      - extracted, ``modulator_dc`` (ff_hot run stopped)
    * - First integrator settling to 0.5 % of the DAC step, full-scale case
-     - 53.7
-     - 66.6
-     - 82.9
+     - 53.6
+     - 66.5
+     - 82.7
      - ≤ 100
      - ns
      - extracted, ``integrator1_step``
@@ -321,16 +320,16 @@ figures are missing and the rows stand as open items.
      - dB
      - extracted, ``ota1_loop``
    * - ota1 phase margin, integrating / hold phase
-     - 81.5 / 58.3
-     - 82.5 / 60.0
-     - 82.8 / 60.4
+     - 81.4 / 57.4
+     - 82.3 / 59.2
+     - 82.6 / 59.5
      - ≥ 60 / ≥ 45
      - °
      - extracted, ``ota1_loop``
    * - ota1 output common mode against VCMO, transient, worse chopper state
      - −1.81
      - −1.81
-     - 2.82
+     - 2.80
      - ±10
      - mV
      - extracted, ``integrator1_offset``
@@ -342,23 +341,23 @@ figures are missing and the rows stand as open items.
      - mV
      - ``ota_swing``
    * - Charge per bit transition, input-referred
-     - 2.11
-     - 3.10
-     - not measured
+     - 2.77
+     - 3.25
+     - 3.25
      - ≤ 4
      - µV
-     - extracted, ``integrator1_transition`` (ff_hot run stopped)
+     - extracted, ``integrator1_transition``
    * - Shift of the calibration drift, ±30 mV across the shunt
-     - 4.88
-     - 5.93
-     - 5.93
+     - 4.42
+     - 4.42
+     - 5.87
      - ≤ 6
      - µV
      - extracted, ``integrator1_cal``
    * - Same with INN on ground (low-side connection)
-     - 0.46
-     - 0.46
-     - 3.54
+     - 0.15
+     - 1.06
+     - 3.65
      - ≤ 6
      - µV
      - extracted, ``integrator1_cal``

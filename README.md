@@ -18,41 +18,41 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit b14875b (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`. That run ended with four rows unmeasured at ff_hot, where ngspice stopped with 'timestep too small' (the whole-modulator run of `modulator_dc`, `integrator1_transition`, and the offset run of one mismatch sample in the model bench). They stand in `signoff/pending`, which the run at b14875b did not yet list, so its verdict was not SIGNOFF PASS.
+The figures below come from the clean-clone run of `.ci/run` at commit e8056ec (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`. In that run ngspice stopped with 'timestep too small' in the whole-modulator run of `modulator_dc` at ff_hot, so two rows have no ff_hot figure and stand in `signoff/pending`. `integrator1_transition` at ff_hot and every mismatch sample of the model bench ran to the end, where at b14875b they had stopped. The cause of these stops, a trial step that lands where the clock generator switches, is not removed, so a later run can stop in them again.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | ota1 DC gain (ota1_loop) | ≥ 60 dB | 80.8 | 82.4 | 78.0 | met |
-| ota1 phase margin, integrating phase | ≥ 60° | 82.5 | 82.8 | 81.5 | met |
-| ota1 phase margin, hold phase | ≥ 45° | 60.0 | 60.4 | 58.3 | met |
+| ota1 phase margin, integrating phase | ≥ 60° | 82.3 | 82.6 | 81.4 | met |
+| ota1 phase margin, hold phase | ≥ 45° | 59.2 | 59.5 | 57.4 | met |
 | ota1 common-mode loop margin | ≥ 45° | 90.4 | 89.9 | 90.5 | met |
-| ota1 output common mode against VCMO in the first-integrator transient, worse chopper state (project row) | ±10 mV | −1.81 | 2.46 | 2.82 | met |
+| ota1 output common mode against VCMO in the first-integrator transient, worse chopper state (project row) | ±10 mV | −1.81 | 2.42 | 2.80 | met |
 | ota1 output swing, gain down by half (ota_swing, project row) | ≥ 75 mV | 290.3 | 353.5 | 183.1 | met |
 | ota2 output swing (project row) | ≥ 400 mV | 655.4 | 643.9 | 627.3 | met |
-| First integrator settling to 0.5 % of the DAC step (integrator1_step) | ≤ 100 ns | 66.6 | 82.9 | 53.7 | met |
+| First integrator settling to 0.5 % of the DAC step (integrator1_step) | ≤ 100 ns | 66.5 | 82.7 | 53.6 | met |
 | ota2 phase margin, integrating phase (ota2_loop) | ≥ 60° | 85.3 | 85.8 | 84.5 | met |
 | ota2 phase margin, hold phase | ≥ 45° | 87.1 | 90.6 | 85.6 | met |
 | ota2 common-mode loop margin | ≥ 45° | 82.9 | 83.4 | 82.9 | met |
 | Bias start-up, 1 µs ramp (bias_startup) | ≤ 10 µs | 0 to 0.71 over the corners and ramps | | | met |
-| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.754 | 0.754 | not measured | pending |
+| Ones density at +15 mV, clocks 64 to 319 (modulator_dc) | 0.73 to 0.77 | 0.750 | 0.754 | not measured | pending |
 | Supply current at 1.2 V, reference excluded (modulator_dc) | ≤ 220 µA | 217.0 | | | met |
-| Model against transistors, ones density (modulator_dc) | ≤ 0.01 | 0.0039 | 0.0000 | not measured | pending |
-| SNDR in 5 kHz, −3 dBFS, offset removed (model) | ≥ 74 dB | 75.7 | 76.6 | 76.0 | met |
+| Model against transistors, ones density (modulator_dc) | ≤ 0.01 | 0.0000 | 0.0000 | not measured | pending |
+| SNDR in 5 kHz, −3 dBFS, offset removed (model) | ≥ 74 dB | 75.7 | 76.7 | 76.1 | met |
 | SNDR at tt, stretch (model) | ≥ 80 dB | 75.7 | | | missed, stretch |
-| Offset after calibration, largest of the 29 mismatch samples that ran (model) | ≤ 60 µV | 10.1 at ff_hot, sample 3 at ff_hot not measured | | | pending |
-| Calibration error, input shorted (integrator1_offset in the model bench, project row) | ≤ 6 µV | 3.56 | 3.75 | 4.39 | met |
-| Charge per bit transition (integrator1_transition, project row) | ≤ 4 µV | 3.10 | 2.11 | not measured | pending |
-| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 5.93 | 4.88 | 5.87 | met |
-| Same with INN on ground (low-side connection, project row) | ≤ 6 µV | 0.46 | 1.24 | 3.54 | met |
+| Offset after calibration, largest of 10 mismatch samples a corner (model) | ≤ 60 µV | 3.68 | 6.44 | 6.44 | met |
+| Calibration error, input shorted (integrator1_offset in the model bench, project row) | ≤ 6 µV | 2.73 | 4.12 | 5.06 | met |
+| Charge per bit transition (integrator1_transition, project row) | ≤ 4 µV | 3.25 | 2.77 | 3.00 | met |
+| Shift of the calibration drift with ±30 mV on the shunt (integrator1_cal, project row) | ≤ 6 µV | 4.42 | 4.92 | 5.87 | met |
+| Same with INN on ground (low-side connection, project row) | ≤ 6 µV | 1.06 | 0.15 | 3.65 | met |
 | Logic testbench failures (logic_bench) | 0 | 0 | | | met |
 | Outputs unknown after reset, Icarus (logic_reset) | 0 | 0 | | | met |
 | Flow setup slack, slow and fast corners, 5 % derate (flow) | ≥ 0 ns | 24.63 | | | met |
 | Flow hold slack | ≥ 0 ns | 0.098 | | | met |
 | Routing DRC and antenna violations | 0 | 0 | | | met |
 
-In 10 fixed-seed mismatch samples at tt, the calibration error lies between 1.82 µV and 4.16 µV (at most 15 µV), ota1's output common mode between −5.71 mV and 6.29 mV, and its common-mode loop margin at 90.4° or more. The supply current at ss_cold is 158.2 µA, because IB1 follows the bias core. The shift of the calibration drift with ±30 mV on the shunt reads 5.93 µV at tt, close to its 6 µV.
+In 10 fixed-seed mismatch samples at tt, the calibration error lies between 1.98 µV and 4.47 µV (at most 15 µV), ota1's output common mode between −5.61 mV and 5.79 mV, and its common-mode loop margin at 90.3° or more. The offset before calibration has a sigma of 110.6 µV, 94.5 µV and 137.6 µV over the samples at tt, ss_cold and ff_hot. The supply current at ss_cold is 158.2 µA, because IB1 follows the bias core. The shift of the calibration drift with ±30 mV on the shunt reads 5.87 µV at ff_hot, close to its 6 µV.
 
-The layout moved these figures from the schematic. Both columns come from `integrator1_step` and `integrator1_offset` at b14875b, with ota1 and switchcap1 from their schematics (`-D ota1_reduced= -D switchcap1_reduced=`, no wire loads) or from the extracted layout. Settling is the full-scale case and then the zero-input case, against 0.5 % of the DAC step, and the output common mode is read against VCMO at the hold instants of every clock, as the lowest and highest value with CH low and with CH high.
+The layout moved these figures from the schematic. Both columns come from `integrator1_step` and `integrator1_offset` at b14875b, before the sink rows of ota1 were split around substrate ties, with ota1 and switchcap1 from their schematics (`-D ota1_reduced= -D switchcap1_reduced=`, no wire loads) or from the extracted layout. Settling is the full-scale case and then the zero-input case, against 0.5 % of the DAC step, and the output common mode is read against VCMO at the hold instants of every clock, as the lowest and highest value with CH low and with CH high.
 
 | Figure | Schematic, tt / ss_cold / ff_hot | Extracted, tt / ss_cold / ff_hot |
 |---|---|---|
@@ -65,9 +65,9 @@ The layout moved these figures from the schematic. Both columns come from `integ
 | Chopper term of x1's drift, calibration | −8.97 / −2.40 / −16.14 µV | −8.45 / −3.63 / −13.22 µV |
 | Calibration error | 0.58 / 3.35 / 3.38 µV | 3.56 / 3.75 / 4.39 µV |
 
-`make common-mode` at b14875b settles within 83.6 ns at both ends of the input common-mode range, but misses the two calibration-shift rows at −0.1 V (up to 13.6 µV and 21.9 µV at ff_hot), puts ota1's output common mode up to 21.6 mV from VCMO at the ends of the range, and gives 6.19 µV of calibration error at ff_hot and 0.1 V, all of which stand in `signoff/pending`. `make crossings` at b14875b meets every row that it measures at the four crossing corners, and `ota1_loop` at ss_cold_bcs gives no figures because its operating point fails (`signoff/pending`).
+`make common-mode` at b14875b settles within 83.6 ns at both ends of the input common-mode range, but misses the two calibration-shift rows at −0.1 V (up to 13.6 µV and 21.9 µV at ff_hot), puts ota1's output common mode up to 21.6 mV from VCMO at the ends of the range, and gives 6.19 µV of calibration error at ff_hot and 0.1 V, all of which stand in `signoff/pending`. `make crossings` at b14875b meets every row that it measures at the four crossing corners, and `ota1_loop` at ss_cold_bcs gives no figures because its operating point fails, which a run of that bench at e8056ec still shows in the CH-high state (`signoff/pending`).
 
-The supply current split below comes from each block's own testbench at tt. The ota1 and ota2 figures are those of this design (`ota1_loop` and `ota2_loop` at b14875b), the others those of the first cut.
+The supply current split below comes from each block's own testbench at tt. The ota1 and ota2 figures are those of this design (`ota1_loop` and `ota2_loop` at e8056ec), the others those of the first cut.
 
 | Block | µA at tt | Testbench |
 |---|---|---|
@@ -77,20 +77,20 @@ The supply current split below comes from each block's own testbench at tt. The 
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-The clean-clone run of `.ci/run` at commit b14875b (empty HOME, 8 cores, other simulations sharing the machine for its first 10 minutes) took 65 minutes of wall time (3,883 s) and 293.6 CPU minutes (user and system time of the whole run, from GNU `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. It ended SIGNOFF PASS for integrator1 and SIGNOFF FAIL for seishuntmod, because of the four rows that ngspice left unmeasured at ff_hot and the planted fault `cs1_eight_units`, whose model run at ff_hot stopped the same way; all five now stand in `signoff/pending`. The whole-modulator run at ff_hot stopped after 718 s, so the CPU time of a run that completes would be about 40 minutes higher. ngspice's analysis time per bench in that run, in CPU seconds:
+The clean-clone run of `.ci/run` at commit e8056ec (empty HOME, 8 cores) took 84 minutes of wall time (5,018 s) and 406.7 CPU minutes (user and system time of the whole run, from GNU `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. The run at b14875b had taken 293.6 CPU minutes, and ota2_loop, whose netlist has not changed since, took 13 s, 19 s and 10 s of analysis in this run against 8 s, 9 s and 6 s there, so part of the rise is the machine's speed. The run ended SIGNOFF PASS for integrator1 and SIGNOFF FAIL for seishuntmod: its spec rows were met or open, but the planted fault `cs1_eight_units`, whose model run at ff_hot had stopped at b14875b, ran and was caught, so its row in `signoff/pending` had nothing left under it. That row is removed, together with those of `offset_calibrated` and `transition_error`, which the run met. The whole-modulator run at ff_hot stopped after 827 s, so the CPU time of a run that completes would be about 58 minutes higher. ngspice's analysis time per bench in that run, in CPU seconds:
 
 | Bench | tt | ss_cold | ff_hot | 30 mismatch samples (10 a corner) | CPU minutes |
 |---|---|---|---|---|---|
-| modulator_dc (whole modulator, block runs, model) | 3,328 | 3,248 | 718 (stopped) | | 121.6 |
-| model (block runs and model) | 157 | 250 | 335 | 6,087 | 113.8 |
-| integrator1_transition | 390 | 384 | 281 (stopped) | | 17.6 |
-| ota1_loop (seishuntmod, 10 samples at tt) | 114 | 25 | 3 | 622 | 12.7 |
-| integrator1_cal | 236 | 260 | 259 | | 12.6 |
-| integrator1_step | 162 | 162 | 250 | | 9.6 |
-| ota_swing | 15 | 15 | 17 | | 0.8 |
-| ota2_loop, bias_startup | 8 | 9 | 6 | | 0.4 |
+| modulator_dc (whole modulator, block runs, model) | 4,331 | 4,343 | 827 (stopped) | | 158.4 |
+| model (block runs and model) | 239 | 244 | 248 | 7,118 | 130.8 |
+| integrator1_transition | 533 | 547 | 546 | | 27.1 |
+| ota1_loop (seishuntmod, 10 samples at tt) | 138 | 42 | 5 | 866 | 17.5 |
+| integrator1_cal | 317 | 336 | 345 | | 16.6 |
+| integrator1_step | 255 | 241 | 268 | | 12.7 |
+| ota_swing | 20 | 20 | 19 | | 1.0 |
+| ota2_loop, bias_startup | 15 | 21 | 11 | | 0.8 |
 
-The planted faults took 343 s of wall time.
+The planted faults took 431 s of wall time.
 The split inside a model run and inside modulator_dc was last measured at 0f564c4, where the first integrator's offset run took 148 s of a 164 s model run and the whole-modulator transient 2,864 s of modulator_dc's 3,034 s at tt. The flow takes about 90 s of wall time and about 100 CPU s, the logic testbench and reset test a few seconds.
 
 ## Blocks
