@@ -16,7 +16,7 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, from the schematic, or from the extracted layout of the
 first integrator (ota1 and switchcap1 extracted, every other block
 schematic). "Sign-off run" means ``signoff run signoff/seishuntmod.toml`` in
-the clean-clone CI run at commit e8056ec, except the kT/C and ota1
+the clean-clone CI run at commit 34e4c67, except the kT/C and ota1
 thermal-noise rows, which are from the run at 0f564c4. Noise figures are estimates from
 ``.noise`` at the corner, because ngspice has no periodic noise analysis.
 
@@ -226,7 +226,7 @@ Electrical characteristics
 Min, typ and max are over the three corners; typ is tt. Rows with a limit are
 rows of the specification or of this project, checked in every sign-off run.
 
-The figures come from the clean-clone sign-off run at e8056ec unless the
+The figures come from the clean-clone sign-off run at 34e4c67 unless the
 source names another run. In that run ngspice stopped with 'timestep too
 small' in the whole-modulator run at ff_hot, so its figures are missing and
 its rows stand as open items.

@@ -18,7 +18,7 @@ The loop realises NTF = (1 − z⁻¹)² with k1 = k2 = 1 and feedforward b0 : c
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit e8056ec (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`. In that run ngspice stopped with 'timestep too small' in the whole-modulator run of `modulator_dc` at ff_hot, so two rows have no ff_hot figure and stand in `signoff/pending`. `integrator1_transition` at ff_hot and every mismatch sample of the model bench ran to the end, where at b14875b they had stopped. The cause of these stops, a trial step that lands where the clock generator switches, is not removed, so a later run can stop in them again.
+The figures below come from the clean-clone run of `.ci/run` at commit 34e4c67 (`signoff run signoff/seishuntmod.toml`) at the three corners of the specification: tt (1.2 V, 27 °C), ss_cold (1.08 V, −20 °C, slow passives) and ff_hot (1.32 V, 85 °C, fast passives). ota1 and switchcap1 are simulated from their extracted layout (Magic, wiring capacitance, parallel fingers merged by `layout/reduce.py`), every other block from its schematic. Model figures come from the real-number model with parameters from block runs on that same netlist at the same corner. Noise figures are estimates from `.noise`. In that run ngspice stopped with 'timestep too small' in the whole-modulator run of `modulator_dc` at ff_hot, so two rows have no ff_hot figure and stand in `signoff/pending`. `integrator1_transition` at ff_hot and every mismatch sample of the model bench ran to the end, where at b14875b they had stopped. The cause of these stops, a trial step that lands where the clock generator switches, is not removed, so a later run can stop in them again.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The layout moved these figures from the schematic. Both columns come from `integ
 
 `make common-mode` at b14875b settles within 83.6 ns at both ends of the input common-mode range, but misses the two calibration-shift rows at −0.1 V (up to 13.6 µV and 21.9 µV at ff_hot), puts ota1's output common mode up to 21.6 mV from VCMO at the ends of the range, and gives 6.19 µV of calibration error at ff_hot and 0.1 V, all of which stand in `signoff/pending`. `make crossings` at b14875b meets every row that it measures at the four crossing corners, and `ota1_loop` at ss_cold_bcs gives no figures because its operating point fails, which a run of that bench at e8056ec still shows in the CH-high state (`signoff/pending`).
 
-The supply current split below comes from each block's own testbench at tt. The ota1 and ota2 figures are those of this design (`ota1_loop` and `ota2_loop` at e8056ec), the others those of the first cut.
+The supply current split below comes from each block's own testbench at tt. The ota1 and ota2 figures are those of this design (`ota1_loop` and `ota2_loop` at 34e4c67), the others those of the first cut.
 
 | Block | µA at tt | Testbench |
 |---|---|---|
@@ -77,20 +77,20 @@ The supply current split below comes from each block's own testbench at tt. The 
 | bias with the rppd divider | 5.1 | bias_startup |
 | comparator | 0.3 | comparator_decision |
 
-The clean-clone run of `.ci/run` at commit e8056ec (empty HOME, 8 cores) took 84 minutes of wall time (5,018 s) and 406.7 CPU minutes (user and system time of the whole run, from GNU `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. The run at b14875b had taken 293.6 CPU minutes, and ota2_loop, whose netlist has not changed since, took 13 s, 19 s and 10 s of analysis in this run against 8 s, 9 s and 6 s there, so part of the rise is the machine's speed. The run ended SIGNOFF PASS for integrator1 and SIGNOFF FAIL for seishuntmod: its spec rows were met or open, but the planted fault `cs1_eight_units`, whose model run at ff_hot had stopped at b14875b, ran and was caught, so its row in `signoff/pending` had nothing left under it. That row is removed, together with those of `offset_calibrated` and `transition_error`, which the run met. The whole-modulator run at ff_hot stopped after 827 s, so the CPU time of a run that completes would be about 58 minutes higher. ngspice's analysis time per bench in that run, in CPU seconds:
+The clean-clone run of `.ci/run` at commit 34e4c67 (empty HOME, 8 cores) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for seishuntmod, whose two failing rows stand in `signoff/pending`, and exited 0. It took 58 minutes of wall time (3,504 s) and 290.8 CPU minutes (user and system time of the whole run, from GNU `time`), over the 200 CPU minutes that a CI run may take, which stands in `signoff/pending`. The whole-modulator run at ff_hot stopped after 681 s, so the CPU time of a run that completes would be about 38 minutes higher. The run before it, at e8056ec, gave the same figures but took 406.7 CPU minutes and 84 minutes of wall time on the same machine, so the CPU time of one run varied by 40 % on this machine. That run ended SIGNOFF FAIL, because the planted fault `cs1_eight_units`, whose model run at ff_hot had stopped at b14875b, ran and was caught, so its row in `signoff/pending` had nothing left under it. That row was removed, together with those of `offset_calibrated` and `transition_error`, which it met. ngspice's analysis time per bench in the run at 34e4c67, in CPU seconds:
 
 | Bench | tt | ss_cold | ff_hot | 30 mismatch samples (10 a corner) | CPU minutes |
 |---|---|---|---|---|---|
-| modulator_dc (whole modulator, block runs, model) | 4,331 | 4,343 | 827 (stopped) | | 158.4 |
-| model (block runs and model) | 239 | 244 | 248 | 7,118 | 130.8 |
-| integrator1_transition | 533 | 547 | 546 | | 27.1 |
-| ota1_loop (seishuntmod, 10 samples at tt) | 138 | 42 | 5 | 866 | 17.5 |
-| integrator1_cal | 317 | 336 | 345 | | 16.6 |
-| integrator1_step | 255 | 241 | 268 | | 12.7 |
-| ota_swing | 20 | 20 | 19 | | 1.0 |
-| ota2_loop, bias_startup | 15 | 21 | 11 | | 0.8 |
+| modulator_dc (whole modulator, block runs, model) | 2,992 | 2,989 | 681 (stopped) | | 111.0 |
+| model (block runs and model) | 175 | 177 | 193 | 5,288 | 97.2 |
+| integrator1_transition | 347 | 355 | 364 | | 17.8 |
+| ota1_loop (seishuntmod, 10 samples at tt) | 109 | 29 | 3 | 586 | 12.1 |
+| integrator1_cal | 229 | 213 | 226 | | 11.1 |
+| integrator1_step | 202 | 203 | 212 | | 10.3 |
+| ota_swing | 13 | 14 | 15 | | 0.7 |
+| ota2_loop, bias_startup | 10 | 18 | 6 | | 0.6 |
 
-The planted faults took 431 s of wall time.
+The planted faults took 304 s of wall time.
 The split inside a model run and inside modulator_dc was last measured at 0f564c4, where the first integrator's offset run took 148 s of a 164 s model run and the whole-modulator transient 2,864 s of modulator_dc's 3,034 s at tt. The flow takes about 90 s of wall time and about 100 CPU s, the logic testbench and reset test a few seconds.
 
 ## Blocks
@@ -127,7 +127,7 @@ Run the tests, which are what CI runs (pytest, the layout of the first integrato
 
     make test
 
-Run the whole modulator on transistors at the typical corner, then the model from the transistors' state at clock 64, which prints the ones density at +15 mV, the supply current and the model's density error (320 clocks of transient, 35 to 50 minutes on one core, depending on the machine):
+Run the whole modulator on transistors at the typical corner, then the model from the transistors' state at clock 64, which prints the ones density at +15 mV, the supply current and the model's density error (320 clocks of transient, 35 to 75 minutes on one core, depending on the machine and its load):
 
     make modulator
 
